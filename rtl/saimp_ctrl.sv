@@ -1,0 +1,94 @@
+// saimp controller
+`timescale 1ns / 1ps
+
+module saimp_ctrl #(
+  parameter int unsigned WAIT_CYCLES   = 400,  // 20 us at 20 MHz
+  parameter int unsigned RECORD_CYCLES = 400,  // 20 us at 20 MHz
+  parameter int unsigned ZERO_CYCLES   = 40,   // 2 us at 20 MHz
+  parameter logic [4:0]  TRIM_RESET    = 5'd16
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       trim_load,
+  input  logic [4:0] trim_in,
+  output logic       sel,
+  output logic [4:0] trim,
+  output logic       fire,
+  output logic       busy,
+  output logic       zero
+);
+
+  typedef enum logic [1:0] {IDLE, SETTLE, RECORD} state_t;
+
+  localparam int unsigned COUNT_BITS = $clog2(WAIT_CYCLES + RECORD_CYCLES + 1);
+
+  state_t                state;
+  logic                  pass_b;
+  logic [COUNT_BITS-1:0] count;
+
+  // trim register, loaded only while idle
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      trim <= TRIM_RESET;
+    else if (trim_load && !busy)
+      trim <= trim_in;
+  end
+
+  // two-pass sequencer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state  <= IDLE;
+      pass_b <= 1'b0;
+      count  <= '0;
+      sel    <= 1'b1;
+      fire   <= 1'b0;
+      busy   <= 1'b0;
+      zero   <= 1'b0;
+    end else begin
+      fire <= 1'b0;
+      case (state)
+        IDLE: begin
+          if (start) begin
+            state  <= SETTLE;
+            pass_b <= 1'b0;
+            count  <= '0;
+            sel    <= 1'b0;
+            busy   <= 1'b1;
+            zero   <= 1'b1;
+          end
+        end
+
+        SETTLE: begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(ZERO_CYCLES - 1))
+            zero <= 1'b0;
+          if (count == COUNT_BITS'(WAIT_CYCLES - 1)) begin
+            state <= RECORD;
+            count <= '0;
+            fire  <= 1'b1;
+          end
+        end
+
+        RECORD: begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(RECORD_CYCLES - 1)) begin
+            count <= '0;
+            if (pass_b) begin
+              state <= IDLE;
+              busy  <= 1'b0;
+            end else begin
+              state  <= SETTLE;
+              pass_b <= 1'b1;
+              sel    <= 1'b1;
+              zero   <= 1'b1;
+            end
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,1 @@
+"""saimp measurement and trim"""
