@@ -36,6 +36,8 @@ module saimp_ctrl #(
   end
 
   // two-pass sequencer
+  // ZERO holds the subtractor's inputs at their bias whenever no record is running, because
+  // its pseudo-resistors alone take minutes to restore them after power-up.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state  <= IDLE;
@@ -44,7 +46,7 @@ module saimp_ctrl #(
       sel    <= 1'b1;
       fire   <= 1'b0;
       busy   <= 1'b0;
-      zero   <= 1'b0;
+      zero   <= 1'b1;
     end else begin
       fire <= 1'b0;
       case (state)
@@ -77,6 +79,7 @@ module saimp_ctrl #(
             if (pass_b) begin
               state <= IDLE;
               busy  <= 1'b0;
+              zero  <= 1'b1;
             end else begin
               state  <= SETTLE;
               pass_b <= 1'b1;

@@ -1,0 +1,35 @@
+# saimp
+
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: sim trim test unit signoff cases clean
+
+# trim and one acquisition at one corner
+sim:
+	$(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER)
+
+# production trim alone
+trim:
+	SAIMP_TRIM_ONLY=1 $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER)
+
+# unit tests, then every configuration whole
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# regenerate the measurement test cases
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,288 @@
+"""Channel decks: trim reads and the acquisition"""
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+from . import measure, trim
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PARENTS = ["cells/saimp_subtractor.spice", "cells/saimp_afe.spice"]
+
+CLOCK_PERIOD = 50e-9
+CLOCK_DELAY = 25e-9
+EDGE = 0.5e-9
+WAIT_CYCLES = 400
+RECORD_CYCLES = 400
+START_AT = 1.2e-6
+TRIM_LOAD_AT = 0.8e-6
+RESET_RELEASE = 0.4e-6
+PULSE_DELAY = 300e-9
+PULSE_TAU = 20e-9
+PULSE_V0 = 50e-3
+FIRE_TOLERANCE = 1e-9
+SINE_AMPLITUDE = 50e-3
+SINE_SETTLE = 12e-6
+SINE_PERIODS = 8
+PAD_CAP = 2e-12
+BOARD_CAP = 100e-9
+REFERENCE_CAP = 10e-12
+ADC_CAP = 5e-12
+
+# digital pins driven through kit buffers, in instance order
+BUFFERED = ["sel", "trim0", "trim1", "trim2", "trim3", "trim4", "fire", "busy", "zero"]
+
+TRIM_PINS = [f"trim{bit}" for bit in range(5)]
+
+# nodes whose excursion during the pulse is judged
+SIGNAL_NODES = ["vin", "ant", "xafe.vout", "xafe.sp", "xafe.sn", "xafe.sub_out", "out"]
+
+
+class ChannelError(RuntimeError):
+    """A simulation or measurement of the channel that failed."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Conditions:
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+    vdd: float
+    temp: float
+
+
+def kit_buffer(folder):
+    """Copy the kit's buf_2 beside the decks, because the whole library is slow to parse."""
+    target = folder / "sky130_fd_sc_hd__buf_2.spice"
+    if not target.exists():
+        text = KIT_CELLS.read_text()
+        found = re.search(r"(?ms)^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", text)
+        if not found:
+            raise ChannelError(f"no sky130_fd_sc_hd__buf_2 in {KIT_CELLS}")
+        target.write_text(f"* copied at run time from {KIT_CELLS}\n{found[0]}\n")
+    return target
+
+
+def header_at(conditions, vdd, temp):
+    """The corner's header with its supply and temperature replaced, keeping its mismatch seed."""
+    text = conditions.header.read_text()
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", text)
+    text, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text)
+    if temps != 1 or vdds != 1:
+        raise ChannelError(f"header {conditions.header} has {temps} .temp and {vdds} vdd lines, expected one each")
+    return text
+
+
+def common(conditions, vdd, temp, load, antenna):
+    lines = [header_at(conditions, vdd, temp),
+             f".include {conditions.netlist}",
+             *(f".include {ROOT / parent}" for parent in PARENTS),
+             f".include {kit_buffer(conditions.folder)}",
+             "",
+             "* supply and bench levels",
+             "VDD vdd 0 {vdd}",
+             "VCMS vcm_src 0 {vdd/2}",
+             "RCM vcm_src vcm 50",
+             "VREFS vref_src 0 0.5",
+             "RREF vref_src vref 50",
+             "",
+             "* analog front end",
+             "XAFE vdd 0 vin vcm vref ant out sel trim0 trim1 trim2 trim3 trim4 zero saimp_afe",
+             "",
+             "* logic outputs through kit buffers",
+             *(f"XB{name} d{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in BUFFERED),
+             *(f"CW{name} {name} 0 10f" for name in BUFFERED),
+             "",
+             "* pad, ADC and antenna side",
+             f"CPAD ant 0 {PAD_CAP}",
+             f"CADC out 0 {ADC_CAP}"]
+    if load == "antenna":
+        lines += [f"CBOARD ant antx {BOARD_CAP}",
+                  f"C0ANT antx 0 {antenna.c0}",
+                  f"LANT antx antl {antenna.inductance}",
+                  f"RANT antl 0 {antenna.resistance}"]
+    elif load == "ref":
+        lines += [f"CBOARD ant antx {BOARD_CAP}",
+                  f"CREF antx 0 {REFERENCE_CAP}",
+                  "RLEAK antx 0 1e12"]
+    elif load != "open":
+        raise ChannelError(f"unknown load {load}")
+    return lines
+
+
+def reference_admittance(freq):
+    w = 2 * math.pi * freq
+    return 1.0 / (1.0 / (1j * w * BOARD_CAP) + 1.0 / (1j * w * REFERENCE_CAP))
+
+
+def load_admittance(load, freq, antenna):
+    if load == "open":
+        return 0j
+    if load == "ref":
+        return reference_admittance(freq)
+    w = 2 * math.pi * freq
+    return 1.0 / (1.0 / (1j * w * BOARD_CAP) + antenna.impedance(freq))
+
+
+def run(deck_path, log_path):
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=open(log_path, "w"),
+                          stderr=subprocess.STDOUT, cwd=deck_path.parent)
+    log = log_path.read_text()
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|singular matrix|timestep too small|simulation interrupted", log):
+        tail = "\n".join(log.splitlines()[-15:])
+        raise ChannelError(f"ngspice failed on {deck_path.name} (exit {done.returncode}):\n{tail}")
+    return log
+
+
+def check_temperature(log, temp, deck):
+    seen = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", log)
+    if not seen or any(abs(float(value) - temp) > 1e-6 for value in seen):
+        raise ChannelError(f"{deck}: analysis ran at TEMP {seen}, expected {temp}")
+
+
+def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag=""):
+    """Admittance read at one tone with the select held in each pass."""
+    results = {}
+    for sel in (0, 1):
+        name = f"read_{tag}{load}_{code:02d}_sel{sel}"
+        lines = common(conditions, vdd, temp, load, antenna)
+        levels = {"sel": sel, "fire": 0, "busy": 0, "zero": 0}
+        levels |= {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
+        lines += ["", "* held logic levels"]
+        lines += [f"VD{name_} d{name_} 0 {'{vdd}' if levels[name_] else 0}" for name_ in BUFFERED]
+        lines += ["", "* tone behind 50 Ohm",
+                  f"VINS vin_src 0 sin({{vdd/2}} {SINE_AMPLITUDE} {freq})",
+                  "RIN vin_src vin 50",
+                  "",
+                  ".control",
+                  f"tran 1n {SINE_SETTLE + SINE_PERIODS / freq:.4e} 0 2n",
+                  f"wrdata {name}.txt v(out)",
+                  ".endc",
+                  ".end"]
+        deck = conditions.folder / f"{name}.sp"
+        deck.write_text(f"saimp trim read {name}\n" + "\n".join(lines) + "\n")
+        log = run(deck, conditions.folder / f"{name}.log")
+        check_temperature(log, temp, deck.name)
+        time, volts = measure.read_record(conditions.folder / f"{name}.txt")
+        results[sel] = measure.tone(time, volts, freq, SINE_SETTLE, SINE_PERIODS)
+    z = measure.zf_nominal(freq) * results[1] / results[0]
+    return 1.0 / z
+
+
+def trim_channel(conditions, antenna, report=print):
+    """Production trim at 27 C and 1.8 V."""
+    y_ref = reference_admittance(1e6)
+
+    def read(load, code):
+        value = sine_read(conditions, load, code, antenna)
+        report(f"trim read {load} at code {code}: Y = {value.real:.4e} {value.imag:+.4e}j S")
+        return value
+
+    return trim.search(read, y_ref)
+
+
+def pulse(t, centre):
+    u = (t - centre) / PULSE_TAU
+    return -PULSE_V0 * u * np.exp(-(u * u - 1) / 2)
+
+
+def fire_times():
+    """FIRE edges that the sequencer is designed to give, from the clock edge that samples START."""
+    first = math.ceil((START_AT - CLOCK_DELAY) / CLOCK_PERIOD)
+    sample = CLOCK_DELAY + first * CLOCK_PERIOD + EDGE / 2
+    fire_a = sample + WAIT_CYCLES * CLOCK_PERIOD
+    fire_b = sample + (2 * WAIT_CYCLES + RECORD_CYCLES) * CLOCK_PERIOD
+    return fire_a, fire_b
+
+
+def stimulus(vdd_half):
+    """PWL points of both pulses, 1 ns apart across each pulse."""
+    points = [(0.0, 0.0)]
+    for fire in fire_times():
+        centre = fire + PULSE_DELAY
+        for t in np.arange(centre - 12 * PULSE_TAU, centre + 12 * PULSE_TAU + 0.5e-9, 1e-9):
+            points.append((t, pulse(t, centre)))
+    end = fire_times()[1] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6
+    points.append((end, 0.0))
+    return " ".join(f"{t:.10e} {{vdd/2{v:+.9e}}}" for t, v in points), end
+
+
+def acquisition(conditions, code, antenna, tag="acq"):
+    """One two-pass acquisition with the controller acting, at the corner's supply and temperature."""
+    vvp = conditions.folder / "saimp_ctrl.vvp"
+    if not vvp.exists():
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/saimp_ctrl.sv")],
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            raise ChannelError(f"iverilog failed: {done.stderr}")
+    pwl, end = stimulus(conditions.vdd / 2)
+    lines = common(conditions, conditions.vdd, conditions.temp, "antenna", antenna)
+    lines += ["",
+              "* clock, reset and strobes from 50 Ohm",
+              f"VCLKS clk_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
+              "RCLK clk_src clk 50",
+              f"VRST rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE} {{vdd}})",
+              f"VLOAD trim_load 0 pwl(0 0 {TRIM_LOAD_AT} 0 {TRIM_LOAD_AT + EDGE} {{vdd}} "
+              f"{TRIM_LOAD_AT + CLOCK_PERIOD * 2} {{vdd}} {TRIM_LOAD_AT + CLOCK_PERIOD * 2 + EDGE} 0)",
+              f"VSTART start 0 pwl(0 0 {START_AT} 0 {START_AT + EDGE} {{vdd}} "
+              f"{START_AT + CLOCK_PERIOD * 2} {{vdd}} {START_AT + CLOCK_PERIOD * 2 + EDGE} 0)",
+              *(f"VTI{bit} trim_in{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)),
+              "",
+              "* controller",
+              "AIN [clk rst_n start trim_load trim_in4 trim_in3 trim_in2 trim_in1 trim_in0] "
+              "[dclk drst_n dstart dtrim_load dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0] to_logic",
+              ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+              "ACTRL [dclk drst_n dstart dtrim_load dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0] "
+              "[qsel qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qfire qbusy qzero] controller",
+              f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+              "AOUT [" + " ".join(f"q{name}" for name in BUFFERED) + "] [" + " ".join(f"d{name}" for name in BUFFERED) + "] to_analog",
+              ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+              "",
+              "* stimulus behind 50 Ohm",
+              f"VINS vin_src 0 pwl({pwl})",
+              "RIN vin_src vin 50",
+              "",
+              ".control",
+              f"tran 1n {end:.4e} 0 5n",
+              f"wrdata {tag}.txt v(out) v(fire) v(sel) v(zero) v(busy) "
+              + " ".join(f"v({node})" for node in [*TRIM_PINS, *SIGNAL_NODES]),
+              ".endc",
+              ".end"]
+    deck = conditions.folder / f"{tag}.sp"
+    deck.write_text(f"saimp channel acquisition {tag}\n" + "\n".join(lines) + "\n")
+    log = run(deck, conditions.folder / f"{tag}.log")
+    check_temperature(log, conditions.temp, deck.name)
+    return read_columns(conditions.folder / f"{tag}.txt", ["out", "fire", "sel", "zero", "busy", *TRIM_PINS, *SIGNAL_NODES])
+
+
+def read_columns(path, names):
+    """wrdata writes a time column before every vector."""
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise ChannelError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < 100:
+        raise ChannelError(f"{path}: shape {data.shape}, expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise ChannelError(f"{path}: non-finite values")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    measure.check_record(columns["time"], columns["out"], str(path))
+    return columns
+
+
+def crossings(time, volts, level, rising=True):
+    above = volts > level
+    edges = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    result = []
+    for index in edges:
+        t0, t1, v0, v1 = time[index], time[index + 1], volts[index], volts[index + 1]
+        result.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return result
