@@ -1,41 +1,70 @@
 saimp driver loop gain
+.include cells/saimp_subtractor.spice
 .param vcm={vdd/2}
 .param vin_offset=0
 .param code=16
 .param antenna=1
 .param cboard={antenna > 0.5 ? 100n : 1e-18}
+.param b0={code - 2*floor(code/2)}
+.param b1={floor(code/2) - 2*floor(code/4)}
+.param b2={floor(code/4) - 2*floor(code/8)}
+.param b3={floor(code/8) - 2*floor(code/16)}
+.param b4={floor(code/16)}
 
-* supply and 20 uA reference (ideal sink stands in for saimp_bias)
+* supply and bench levels
 VDD vdd 0 {vdd}
-IIB ib 0 20u
+VCMS vcm_src 0 {vcm}
+RCM vcm_src vcm 50
+VREFS vref_src 0 0.5
+RREF vref_src vref 50
 
 * stimulus from 50 Ohm
 VIN vin_src 0 {vcm+vin_offset}
 RIN vin_src inp 50
 
-* driver under test
-X1 vdd 0 inp inn out ib saimp_driver
+* logic levels: pass A, trim code from its bits
+VSEL sel 0 0
+VT0 trim0 0 {b0*vdd}
+VT1 trim1 0 {b1*vdd}
+VT2 trim2 0 {b2*vdd}
+VT3 trim3 0 {b3*vdd}
+VT4 trim4 0 {b4*vdd}
+
+* hold the subtractor's reset switches weakly on
+* An operating point sees only leakage at AP and AN, where the chip has the charge of its last
+* reset, so a 1 nA replica keeps both switches at tens of MOhm.
+IZERO 0 zero 1n
+XMZR zero zero vref 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* front end leaves as saimp_afe wires them, opened at the driver's INN
+Xbias vdd 0 ib_drv ib_sub ib_buf saimp_bias
+Xdrv vdd 0 inp inn vout ib_drv saimp_driver
+Xfb vout ant trim0 trim1 trim2 trim3 trim4 vdd 0 saimp_feedback
+Xsel vout ant vcm sel sp sn vdd 0 saimp_select
+Xsub sp sn vref sub_out ib_sub vdd 0 zero saimp_subtractor
+Xbuf sub_out out ib_buf vdd 0 saimp_buffer
+Cw_vout vout 0 60f
+Cw_ant ant 0 80f
+Cw_sp sp 0 25f
+Cw_sn sn 0 25f
+Cw_sub sub_out 0 20f
+Cw_out out 0 40f
+Cw_vin inp 0 30f
+Cw_drv ib_drv 0 30f
+Cw_sub_ib ib_sub 0 30f
+Cw_buf_ib ib_buf 0 30f
 
 * Tian probe at the driver's inverting input
 VPROBE inn ant DC 0 AC 0
 IPROBE 0 ant DC 0 AC 0
 
-* feedback network and subtractor input (kit stand-ins for saimp_feedback and saimp_select)
-* The trim part is one capacitor of (code + 1) units over a fixed part one unit smaller,
-* so that code 0 keeps a legal geometry.
-XCF out ant sky130_fd_pr__cap_mim_m3_1 w=64.25 l=64.25
-XCT out ant sky130_fd_pr__cap_mim_m3_1 w={((code+1)*103.2-3.28)/20.33} l=10
-XRF out ant 0 sky130_fd_pr__res_high_po w=0.35 l=99.6
-XRSEL out sp 0 sky130_fd_pr__res_high_po w=2 l=1
-XCIN sp 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-
-* antenna node: inside capacitance, pad, board capacitor and antenna
-XCINSIDE ant 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* pad, board capacitor, antenna and ADC
 CPAD ant 0 2p
 CBOARD ant board {cboard}
 CANT board 0 10p
-LANT board antenna_l 6.65m
-RANT antenna_l 0 4.4k
+LANT board antenna_l 6.6538m
+RANT antenna_l 0 4385.1
+CADC out 0 5p
 
 .control
 set worst_ugf = 1e30
@@ -48,17 +77,17 @@ set failed = 0
 alterparam vin_offset = -0.05
 reset
 op
-let tail_vds = v(x1.tail)*1000
+let tail_vds = v(xdrv.tail)*1000
 set tail_vds_mv = $&tail_vds
 echo "operating point at VIN = VCM - 50 mV: tail Vds $tail_vds_mv mV"
 
-* read supply current at rest
+* read the driver's supply current at rest
 alterparam vin_offset = 0
 reset
 op
 let idd = -i(vdd)*1000
 set idd_ma = $&idd
-echo "operating point at VIN = VCM: OUT $&v(out) V, IDD $idd_ma mA"
+echo "operating point at VIN = VCM: VOUT $&v(vout) V, front end IDD $idd_ma mA"
 
 * run loop cases, each coded as trim code times 10 plus 1 with the antenna or 0 with the pads open
 foreach case 1 161 311 0 310
@@ -75,7 +104,7 @@ foreach case 1 161 311 0 310
   alter @iprobe[acmag] = 0
   ac dec 40 1 2g
   set vplot = $curplot
-  let a = v(out)/(v(inp) - v(inn))
+  let a = v(vout)/(v(inp) - v(inn))
   let tv = -v(ant)/v(inn)
 
   * inject current

@@ -1,36 +1,39 @@
 saimp driver output offset
-.param vcm={vdd/2}
+.include cells/saimp_subtractor.spice
+.include cells/saimp_afe.spice
 
-* supply and 20 uA reference (ideal sink stands in for saimp_bias)
+* supply and bench levels
 VDD vdd 0 {vdd}
-IIB ib 0 20u
+VCMS vcm_src 0 {vdd/2}
+RCM vcm_src vcm 50
+VREFS vref_src 0 0.5
+RREF vref_src vref 50
+VINS vin_src 0 {vdd/2}
+RIN vin_src vin 50
 
-* stimulus at rest from 50 Ohm
-VIN vin_src 0 {vcm}
-RIN vin_src inp 50
+* logic levels at rest: pass B, reset code 16, subtractor zeroed
+VSEL sel 0 {vdd}
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 0
+VT4 trim4 0 {vdd}
+VZERO zero 0 {vdd}
 
-* driver in its channel loop
-X1 vdd 0 inp ant out ib saimp_driver
+XAFE vdd 0 vin vcm vref ant out sel trim0 trim1 trim2 trim3 trim4 zero saimp_afe
 
-* feedback network at code 16 and subtractor input (kit stand-ins for saimp_feedback and saimp_select)
-XCF out ant sky130_fd_pr__cap_mim_m3_1 w=64.25 l=64.25
-XCT out ant sky130_fd_pr__cap_mim_m3_1 w=86.13 l=10
-XRF out ant 0 sky130_fd_pr__res_high_po w=0.35 l=99.6
-XRSEL out sp 0 sky130_fd_pr__res_high_po w=2 l=1
-XCIN sp 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-
-* antenna node: inside capacitance, pad, board capacitor and antenna
-XCINSIDE ant 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* pad, antenna and ADC
 CPAD ant 0 2p
-CBOARD ant board 100n
-CANT board 0 10p
-LANT board antenna_l 6.65m
-RANT antenna_l 0 4.4k
+CBOARD ant antx 100n
+C0ANT antx 0 10p
+LANT antx antl 6.6538m
+RANT antl 0 4385.1
+CADC out 0 5p
 
 .control
 op
-let offset = (v(out) - v(inp))*1000
-echo "operating point: OUT $&v(out) V, INP $&v(inp) V"
+let offset = (v(xafe.vout) - v(vin))*1000
+echo "operating point: VOUT $&v(xafe.vout) V, VIN $&v(vin) V"
 echo "vout_offset_mv = $&offset"
 .endc
 .end

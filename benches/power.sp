@@ -12,14 +12,14 @@ RREF vref_src vref 50
 VINS vin_src 0 {vdd/2}
 RIN vin_src vin 50
 
-* logic levels at rest: pass B, reset code 16
+* logic levels at rest: pass B, reset code 16, subtractor zeroed as the idle controller holds it
 VSEL sel 0 {vdd}
 VT0 trim0 0 0
 VT1 trim1 0 0
 VT2 trim2 0 0
 VT3 trim3 0 0
 VT4 trim4 0 {vdd}
-VZERO zero 0 0
+VZERO zero 0 {vdd}
 
 XAFE vdd 0 vin vcm vref ant out sel trim0 trim1 trim2 trim3 trim4 zero saimp_afe
 
