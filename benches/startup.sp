@@ -1,22 +1,56 @@
 saimp bias start-up from a supply ramp
+.include cells/saimp_subtractor.spice
 .param ramp_us=1
 
-* supply ramp
+* supply and bench levels ramp together from zero
 VDD vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
+ECM vcm_src 0 vdd 0 0.5
+RCM vcm_src vcm 50
+VREFS vref_src 0 dc 0.5 pwl(0 0 {ramp_us*1u} 0.5)
+RREF vref_src vref 50
+EIN vin_src 0 vdd 0 0.5
+RIN vin_src vin 50
 
-* bias under test
-XBIAS vdd 0 ndrv nsub nbuf saimp_bias
+* logic at reset: pass B, code 16, subtractor zeroed
+ESEL sel 0 vdd 0 1
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 0
+ET4 trim4 0 vdd 0 1
+EZERO zero 0 vdd 0 1
 
-* block reference diodes
-VSENSE ldrv ndrv 0
-XLDRV ldrv ldrv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLSUB nsub nsub vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLBUF nbuf nbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* front end leaves as saimp_afe wires them, the driver reference through a sense source
+Xbias vdd 0 ib_sense ib_sub ib_buf saimp_bias
+VSENSE ib_drv ib_sense 0
+Xdrv vdd 0 vin ant vout ib_drv saimp_driver
+Xfb vout ant trim0 trim1 trim2 trim3 trim4 vdd 0 saimp_feedback
+Xsel vout ant vcm sel sp sn vdd 0 saimp_select
+Xsub sp sn vref sub_out ib_sub vdd 0 zero saimp_subtractor
+Xbuf sub_out out ib_buf vdd 0 saimp_buffer
+Cw_vout vout 0 60f
+Cw_ant ant 0 80f
+Cw_sp sp 0 25f
+Cw_sn sn 0 25f
+Cw_sub sub_out 0 20f
+Cw_out out 0 40f
+Cw_vin vin 0 30f
+Cw_drv ib_drv 0 30f
+Cw_sub_ib ib_sub 0 30f
+Cw_buf_ib ib_buf 0 30f
+
+* pad, empty board capacitor, antenna and ADC
+CPAD ant 0 2p
+CBOARD ant antx 100n
+C0ANT antx 0 10p
+LANT antx antl 6.6538m
+RANT antl 0 4385.1
+CADC out 0 5p
 
 .tran 2n {ramp_us*1u+20u} 0 10n
 
 .control
-save v(vdd) i(VSENSE) i(VDD) v(ndrv) v(xbias.nbias) v(xbias.pgate) v(xbias.kick) v(xbias.nsource)
+save v(vdd) i(VSENSE) i(VDD) v(ib_drv) v(xbias.nbias) v(xbias.pgate) v(xbias.kick) v(xbias.nsource)
 
 * take the working current at full supply
 echo "startup: operating point at full supply"
@@ -24,7 +58,7 @@ op
 let iwork = i(VSENSE)
 let itotal = -i(VDD)
 let vfull = v(vdd)
-echo "startup: iref $&iwork A, supply $&itotal A, IB_DRV at $&v(ndrv) V"
+echo "startup: iref $&iwork A, supply $&itotal A, IB_DRV at $&v(ib_drv) V"
 echo "startup: nbias $&v(xbias.nbias) V, pgate $&v(xbias.pgate) V, nsource $&v(xbias.nsource) V, kick $&v(xbias.kick) V"
 
 * ramp the supply
@@ -71,9 +105,9 @@ end
 
 let t_start_us = tstart*1e6
 let iref_ua = iw*1e6
-let ibias_total_ua = op1.itotal*1e6
+let idd_ma = op1.itotal*1e3
 echo "t_start_us = $&t_start_us"
 echo "iref_ua = $&iref_ua"
-echo "ibias_total_ua = $&ibias_total_ua"
+echo "idd_ma = $&idd_ma"
 .endc
 .end

@@ -4,12 +4,13 @@
 * rf
 XRF OUT ANT VSS sky130_fd_pr__res_high_po w=0.35 l=99.54 $ 100 kOhm with the head resistance
 
-* fixed cf, 8.12 pF in four plates
-* The fixed part is 8.4 pF less Cin/2 of the subtractor (0.25 pF) and the OUT to ANT wiring (0.03 pF).
-XCF0 OUT ANT sky130_fd_pr__cap_mim_m3_1 w=31.71 l=31.71 $ 2.03 pF each
-XCF1 OUT ANT sky130_fd_pr__cap_mim_m3_1 w=31.71 l=31.71
-XCF2 OUT ANT sky130_fd_pr__cap_mim_m3_1 w=31.71 l=31.71
-XCF3 OUT ANT sky130_fd_pr__cap_mim_m3_1 w=31.71 l=31.71
+* fixed cf, 8.22 pF in four plates
+* The fixed part is 8.4 pF less Cin/2 of the subtractor (0.25 pF) and the OUT to ANT wiring (0.03 pF),
+* plus one unit, which moves the stored codes from 5 and 29 to about 4 and 28 at ss_cold and ff_hot.
+XCF0 OUT ANT sky130_fd_pr__cap_mim_m3_1 w=31.91 l=31.91 $ 2.055 pF each
+XCF1 OUT ANT sky130_fd_pr__cap_mim_m3_1 w=31.91 l=31.91
+XCF2 OUT ANT sky130_fd_pr__cap_mim_m3_1 w=31.91 l=31.91
+XCF3 OUT ANT sky130_fd_pr__cap_mim_m3_1 w=31.91 l=31.91
 
 * bit 0, 1 unit of 103.2 fF
 XI0N trimb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

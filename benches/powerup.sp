@@ -1,0 +1,95 @@
+saimp power-up with the antenna's board capacitor empty
+.include cells/saimp_subtractor.spice
+.include cells/saimp_afe.spice
+.param ramp_us=10
+
+* supply and bench levels ramp together from zero
+VDD vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
+ECM vcm_src 0 vdd 0 0.5
+RCM vcm_src vcm 50
+VREFS vref_src 0 dc 0.5 pwl(0 0 {ramp_us*1u} 0.5)
+RREF vref_src vref 50
+EIN vin_src 0 vdd 0 0.5
+RIN vin_src vin 50
+
+* logic at reset: pass B, code 16, subtractor zeroed
+ESEL sel 0 vdd 0 1
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 0
+VT3 trim3 0 0
+ET4 trim4 0 vdd 0 1
+EZERO zero 0 vdd 0 1
+
+XAFE vdd 0 vin vcm vref ant out sel trim0 trim1 trim2 trim3 trim4 zero saimp_afe
+
+* pad, empty board capacitor, antenna and ADC
+CPAD ant 0 2p
+CBOARD ant antx 100n
+C0ANT antx 0 10p
+LANT antx antl 6.6538m
+RANT antl 0 4385.1
+CADC out 0 5p
+
+.control
+save v(vdd) v(xafe.vout) v(ant) v(xafe.sp) v(xafe.sn) v(vcm) v(xafe.xsub.ap) v(xafe.xsub.an) v(vref) v(xafe.sub_out)
++ v(xafe.xsel.apmid) v(xafe.xsel.anmid) v(xafe.xsel.bpmid) v(xafe.xsel.bnmid)
++ v(xafe.xfb.bottom0) v(xafe.xfb.bottom1) v(xafe.xfb.bottom2) v(xafe.xfb.bottom3) v(xafe.xfb.bottom4)
++ v(xafe.xfb.amid0) v(xafe.xfb.amid1) v(xafe.xfb.amid2) v(xafe.xfb.amid3) v(xafe.xfb.amid4)
++ v(xafe.xfb.omid0) v(xafe.xfb.omid1) v(xafe.xfb.omid2) v(xafe.xfb.omid3) v(xafe.xfb.omid4)
+
+* every node starts uncharged
+tran 100n 16m 0 2u uic
+
+* worst forward bias of a switch's p+/n-well junction
+let forward = vecmax(v(xafe.vout) - v(xafe.xsel.apmid))
+let forward = max(forward, vecmax(v(xafe.sp) - v(xafe.xsel.apmid)))
+let forward = max(forward, vecmax(v(ant) - v(xafe.xsel.anmid)))
+let forward = max(forward, vecmax(v(xafe.sn) - v(xafe.xsel.anmid)))
+let forward = max(forward, vecmax(v(ant) - v(xafe.xsel.bpmid)))
+let forward = max(forward, vecmax(v(xafe.sp) - v(xafe.xsel.bpmid)))
+let forward = max(forward, vecmax(v(vcm) - v(xafe.xsel.bnmid)))
+let forward = max(forward, vecmax(v(xafe.sn) - v(xafe.xsel.bnmid)))
+let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid0)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom0) - v(xafe.xfb.amid0)))
+let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid0)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom0) - v(xafe.xfb.omid0)))
+let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid1)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom1) - v(xafe.xfb.amid1)))
+let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid1)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom1) - v(xafe.xfb.omid1)))
+let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid2)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom2) - v(xafe.xfb.amid2)))
+let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid2)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom2) - v(xafe.xfb.omid2)))
+let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid3)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom3) - v(xafe.xfb.amid3)))
+let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid3)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom3) - v(xafe.xfb.omid3)))
+let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid4)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom4) - v(xafe.xfb.amid4)))
+let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid4)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom4) - v(xafe.xfb.omid4)))
+let well_forward_mv = 1000*forward
+
+* last time the driver was more than 1 mV out of its loop
+let npoint = length(time)
+let index = vector(npoint)
+let outside = abs(v(xafe.vout) - v(ant)) gt 1m
+let ilast = vecmax(outside*index)
+let settle_ms = 1000*time[ilast]
+
+* subtractor inputs back at their bias
+let ap_offset_mv = 1000*(v(xafe.xsub.ap)[npoint-1] - v(vref)[npoint-1])
+let an_offset_mv = 1000*(v(xafe.xsub.an)[npoint-1] - v(xafe.sub_out)[npoint-1])
+
+if ilast < npoint - 1
+  echo "well_forward_mv = $&well_forward_mv"
+  echo "ant_settle_ms = $&settle_ms"
+  echo "ap_offset_mv = $&ap_offset_mv"
+else
+  echo "powerup: the driver never settled into its loop"
+  quit 1
+end
+.endc
+.end
