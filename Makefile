@@ -7,18 +7,23 @@ SIGNOFF ?= signoff
 
 .PHONY: sim trim test unit signoff cases clean
 
+# Python packages the measurement code imports
+build/.packages: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
 # trim and one acquisition at one corner
-sim:
+sim: build/.packages
 	$(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER)
 
 # production trim alone
-trim:
+trim: build/.packages
 	SAIMP_TRIM_ONLY=1 $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER)
 
 # unit tests, then every configuration whole
 test: unit signoff
 
-unit:
+unit: build/.packages
 	$(PYTHON) -m pytest -v tests
 
 signoff:
