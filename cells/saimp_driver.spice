@@ -15,7 +15,7 @@ XMNC vbc nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16
 
 * tail
 XMNBT nbt nbt VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ low density, Vdsat 60 mV at ss_cold
-XMNT tail nbt VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ 120 uA, saturated at 0.17 V
+XMNT tail nbt VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56 $ 160 uA, raises the loop gain at 1 MHz at ss_cold
 
 * input pair, body tied to source in deep n-well
 XM1 x INP tail tail sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ weak inversion, gm 1.1 mS at 60 uA
