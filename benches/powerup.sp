@@ -38,6 +38,39 @@ save v(vdd) v(xafe.vout) v(ant) v(xafe.sp) v(xafe.sn) v(vcm) v(xafe.xsub.ap) v(x
 + v(xafe.xfb.amid0) v(xafe.xfb.amid1) v(xafe.xfb.amid2) v(xafe.xfb.amid3) v(xafe.xfb.amid4)
 + v(xafe.xfb.omid0) v(xafe.xfb.omid1) v(xafe.xfb.omid2) v(xafe.xfb.omid3) v(xafe.xfb.omid4)
 
+* junction currents of every switch PMOS
+set switches = ( m.xafe.xsel.xapp1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xapp2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xanp1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xanp2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xbpp1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xbpp2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xbnp1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xbnp2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa0p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa0p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo0p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo0p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa1p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa1p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo1p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo1p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa2p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa2p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo2p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo2p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa3p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa3p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo3p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo3p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa4p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa4p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo4p1.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo4p2.msky130_fd_pr__pfet_01v8_lvt )
+foreach device $switches
+  save @{$device}[ibs] @{$device}[ibd]
+end
+
 * every node starts uncharged
 tran 100n 16m 0 2u uic
 
@@ -71,6 +104,12 @@ let forward = max(forward, vecmax(v(xafe.xfb.bottom4) - v(xafe.xfb.amid4)))
 let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid4)))
 let forward = max(forward, vecmax(v(xafe.xfb.bottom4) - v(xafe.xfb.omid4)))
 let well_forward_mv = 1000*forward
+let junction = 0
+foreach device $switches
+  let junction = max(junction, vecmax(abs(@{$device}[ibs])))
+  let junction = max(junction, vecmax(abs(@{$device}[ibd])))
+end
+let well_current_na = 1e9*junction
 
 * last time the driver was more than 1 mV out of its loop
 let npoint = length(time)
@@ -85,6 +124,7 @@ let an_offset_mv = 1000*(v(xafe.xsub.an)[npoint-1] - v(xafe.sub_out)[npoint-1])
 
 if ilast < npoint - 1
   echo "well_forward_mv = $&well_forward_mv"
+  echo "well_current_na = $&well_current_na"
   echo "ant_settle_ms = $&settle_ms"
   echo "ap_offset_mv = $&ap_offset_mv"
 else

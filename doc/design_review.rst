@@ -24,7 +24,7 @@ First review
        leaves saturation and the UGF falls to about 40 MHz.
      - serious
      - nfet_01v8_lvt input pair with PMOS load and output stage; V0 is 50 mV.
-     - ``driver_loop`` prints ``tail_vds_mv`` at VIN = VCM - 50 mV (170 mV at ss_cold, with
+     - ``driver_loop`` prints ``tail_vds_mv`` at VIN = VCM - 50 mV (174 mV at ss_cold, with
        60 mV needed) and ``ugf_mhz`` at every corner; ``channel`` at ss_cold.
    * - 2
      - A 100 MHz buffer pole into 5 pF at 0.6 mA leaves its current source no headroom at 1.62 V.
@@ -78,8 +78,9 @@ First review
      - The subtractor loads VOUT in pass A only, so Vant differs slightly between passes.
      - minor
      - The budget line of 0.1% rests on the driver's loop gain at 1 MHz.
-     - ``channel`` prints ``vant_pass_diff_pct``: 0.04% at tt and 0.02% at ff_hot, but 0.113% at
-       ss_cold, which is listed as open.
+     - ``channel`` prints ``vant_pass_diff_pct``, a row of the project held below 0.1%: 0.03% at tt,
+       0.08% at ss_cold and 0.01% at ff_hot. The first cut read 0.113% at ss_cold, and the driver's
+       tail current was raised for it.
    * - 10
      - The CI time estimate left out the faults and the model bench's own trims.
      - minor
@@ -113,8 +114,10 @@ Second review
        off switch whose n-well is tied to one signal side is forward-biased.
      - serious
      - Each switch PMOS is two devices in series with their shared n-well on the midpoint.
-     - ``powerup`` ramps the supply with every node uncharged and prints ``well_forward_mv``, a
-       row of the project held below 300 mV.
+     - ``powerup`` ramps the supply with every node uncharged and prints ``well_forward_mv`` (held
+       below 300 mV, missed at ss_cold with 321 mV and listed) and ``well_current_na``, the largest
+       source or drain junction current of any switch PMOS (1.4 pA at ss_cold, 3.2 nA at ff_hot,
+       held below 100 nA).
    * - 3
      - The 100 nF board capacitor charges through Rf, so the channel needs about 10 ms after
        power-up, while the sequencer waits 20 us.
@@ -130,7 +133,8 @@ Second review
        8 us before FIRE.
      - ``tests/test_measure.py::test_sel_edge_tail_needs_the_long_wait`` puts the 0.5 mV tail
        of a 10 mV offset on a known resistor: 3.8% error with the 10 us wait, 0.0002% with 20 us.
-       The driver's offset over mismatch is 2 mV sigma (``offset`` bench).
+       The driver's offset over 10 mismatch samples lies within -2.7 mV and 5.1 mV at 3 sigma
+       (``offset`` bench), below the 10 mV of the case.
    * - 5
      - After power-up at ss_cold, AP sits at about 0.655 V and only the pseudo-resistors can
        restore 0.5 V, which takes minutes, while the input pair loses its headroom.

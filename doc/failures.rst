@@ -31,6 +31,13 @@ Tail out of saturation at ss_cold
    gain fell to 56 dB. A separate tail reference, longer channels and less extra current give
    170 mV of tail Vds and 61 dB at ss_cold.
 
+Antenna voltage differing between the passes at ss_cold
+   The antenna voltage at 1 MHz differed by 0.113% between the passes at ss_cold (``channel``),
+   against a 0.1% budget line, because the bias gives the driver only 0.66 of its typical
+   reference there and the loop gain at 1 MHz fell to about 24. The tail now carries 160 uA
+   instead of 120 uA, which raised the loop crossing at ss_cold from 24 MHz to 30 MHz and brought
+   the difference to 0.079%.
+
 Subtractor and buffer
 ---------------------
 
@@ -46,6 +53,14 @@ Phase margin lost to a long mirror
 Buffer pole at ff_hot
    A 150 um follower gave a 64 MHz pole at ff_hot, close to the 60 MHz floor. It is 250 um wide now
    (72 MHz).
+
+Reference noise in the buffer
+   The noise bench read 97 to 135 nV/rtHz at VIN, and the largest single part was the bias
+   block's reference diode, copied eleven times into the buffer's current source and turned into
+   voltage by the follower. An RC filter (200 kOhm of res_high_po and 10 pF to VDD) on the
+   copies' gate brought it to 55 to 74 nV/rtHz. A first filter with a long PMOS in triode was cut
+   off at ss_cold, where the reference node sits only 0.7 V above VSS, and the buffer lost its
+   current (gain 0.09 in ``subtractor_loop``).
 
 Subtractor inputs off their bias at the operating point
    The pseudo-resistors conduct far less than the simulator's junction gmin, so a DC solution put AP

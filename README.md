@@ -34,25 +34,24 @@ the controller's RTL acting through Icarus co-simulation.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| \|Z\| error at 1 MHz after trim | -0.05% | 0.15% | 1.20% | 1.5% at tt, 3% at every corner |
-| \|Z\| error at 1 MHz, mean and 3 sigma over 10 mismatch samples, read at -40 C / 125 C | | | | 3% |
-| (tt process, trimmed at 27 C) | -0.05% / 0.70% | | | |
-| \|Z\| error at 10 MHz after trim | 0.12% | -0.31% | 0.63% | 3% (stretch) |
-| \|Z\| error at 1 MHz before trim (reset code, no open subtraction) | -31.7% | -23.5% | -37.5% | reported |
-| Driver open-loop UGF, loaded, lowest case | 83.5 MHz | 57.4 MHz | 117.1 MHz | at least 50 MHz |
-| Driver loop phase margin, lowest case | 75.9 deg | 75.8 deg | 73.4 deg | at least 50 deg |
-| Subtractor loop phase margin | 65.0 deg | 70.1 deg | 61.9 deg | at least 50 deg |
+| \|Z\| error at 1 MHz after trim | -0.06% | -0.12% | 1.21% | 1.5% at tt, 3% at every corner |
+| \|Z\| error at 1 MHz, mean and 3 sigma over 10 mismatch samples (tt, trimmed at 27 C), worst of -40 C and 125 C | 0.68% | | | 3% |
+| \|Z\| error at 10 MHz after trim | 0.17% | -0.34% | 0.70% | 3% (stretch) |
+| \|Z\| error at 1 MHz before trim (reset code, no open subtraction) | -31.8% | -23.6% | -37.5% | reported |
+| Driver open-loop UGF, loaded, lowest case | 104.5 MHz | 71.8 MHz | 145.4 MHz | at least 50 MHz |
+| Driver loop phase margin, lowest case | 73.3 deg | 73.6 deg | 70.1 deg | at least 50 deg |
+| Subtractor loop phase margin | 64.9 deg | 70.0 deg | 61.7 deg | at least 50 deg |
 | Bias start-up after 1.62 V, 1 us and 100 us ramps | 0 us | 0 us | 0 us | at most 5 us |
-| Supply power | 3.26 mW | | | at most 7 mW at tt |
-| Largest excursion from bias during the pulse | 113 mV | 110 mV | 116 mV | at most 300 mV |
-| Driver output offset, mean - 3 sigma and mean + 3 sigma over 10 samples | -3.7 mV, 4.8 mV | | | reported |
-| Input-referred noise at 1 MHz (estimate from .noise) | 100 nV/rtHz | 97 nV/rtHz | 135 nV/rtHz | 20 nV/rtHz (stretch, missed) |
+| Supply power | 3.33 mW | | | at most 7 mW at tt |
+| Largest excursion from bias during the pulse | 115 mV | 114 mV | 116 mV | at most 300 mV |
+| Driver output offset, mean - 3 sigma and mean + 3 sigma over 10 samples | -2.7 mV, 5.1 mV | | | reported |
+| Input-referred noise at 1 MHz (estimate from .noise) | 58 nV/rtHz | 55 nV/rtHz | 74 nV/rtHz | 20 nV/rtHz (stretch, missed) |
 | Stored trim code | 15 | 4 | 28 | 3 to 28 |
 
 The run ends `SIGNOFF OPEN`: the model bench, the controller's self-checking bench, reset test and
 flow, and the drawn driver and bias are not built yet, and each stands in `signoff/pending` with
-its reason. The whole `signoff run signoff/saimp.toml` took 6 min 43 s of wall time on 8 cores
-(49 core-minutes), most of it in the 23 channel runs.
+its reason. The whole `signoff run signoff/saimp.toml` took 5 min 52 s of wall time on 8 cores
+(44 core-minutes), most of it in the 23 channel runs of about 2 minutes each.
 
 ## Running it
 
