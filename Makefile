@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: sim trim test unit signoff cases clean
+.PHONY: sim trim test unit signoff plots cases clean
 
 # Python packages the measurement code imports
 build/.packages: requirements.txt
@@ -14,11 +14,11 @@ build/.packages: requirements.txt
 
 # trim and one acquisition at one corner
 sim: build/.packages
-	$(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER)
+	$(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0
 
 # production trim alone
 trim: build/.packages
-	SAIMP_TRIM_ONLY=1 $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER)
+	SAIMP_TRIM_ONLY=1 $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0
 
 # unit tests, then every configuration whole
 test: unit signoff
@@ -31,6 +31,10 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# plot of the last make sim at CORNER
+plots: build/.packages
+	$(PYTHON) doc/plot_channel.py --corner $(CORNER)
 
 # regenerate the measurement test cases
 cases:

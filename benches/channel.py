@@ -91,9 +91,9 @@ def main():
         # the open read is capacitive, so its susceptance scales with frequency
         y_open = complex(result.y_open.real, result.y_open.imag * target / 1e6)
         z_ant = measure.subtract_open(z_read, y_open) - z_board
-        if target == 1e6:
-            say(f"|Z| at 1 MHz {abs(z_ant) / 1e3:.3f} kOhm, model {abs(antenna.impedance(target)) / 1e3:.3f} kOhm")
-            figure("z_1mhz_kohm", abs(z_ant) / 1e3)
+        mhz = int(round(target / 1e6))
+        say(f"|Z| at {mhz} MHz {abs(z_ant) / 1e3:.4f} kOhm, model {abs(antenna.impedance(target)) / 1e3:.4f} kOhm")
+        figure(f"z_{mhz}mhz_kohm", abs(z_ant) / 1e3)
         figure(name, measure.error_pct(z_ant, antenna.impedance(target)))
 
     # antenna voltage in the two passes

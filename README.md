@@ -48,6 +48,13 @@ the controller's RTL acting through Icarus co-simulation.
 | Input-referred noise at 1 MHz (estimate from .noise) | 58 nV/rtHz | 55 nV/rtHz | 74 nV/rtHz | 20 nV/rtHz (stretch, missed) |
 | Stored trim code | 15 | 4 | 28 | 3 to 28 |
 
+![Channel at tt](doc/channel_tt.png)
+
+The plot above comes from `make sim CORNER=tt` on the schematics, drawn by `make plots`
+(`doc/plot_channel.py`). It shows both records at OUT after their baselines are removed, and |Z| of
+the antenna (the board capacitor taken out) before the open admittance is subtracted, so the 3 pF
+of pad and inputs at ANT pull the channel's curve below the model above the resonance.
+
 The run ends `SIGNOFF OPEN`: the model bench, the controller's self-checking bench, reset test and
 flow, and the drawn driver and bias are not built yet, and each stands in `signoff/pending` with
 its reason. The whole `signoff run signoff/saimp.toml` took 5 min 52 s of wall time on 8 cores
@@ -109,6 +116,12 @@ Production trim reads a 1 MHz tone of 50 mV with the pads open and with a 10 pF 
 at 27 C and 1.8 V. It works in admittance, takes one secant step from the reset code with the
 measured slope, keeps the better of the two codes either side of zero and reads the open pads
 again at that code (`saimp/trim.py`).
+
+The trim reads and the acquisition are separate ngspice runs of the same header and netlist,
+which differ only in ideal sources and the co-simulated controller, so they draw the same
+mismatch sample. This was checked once on mismatch sample 3 at tt: with both decks at 27 C, the
+driver input device's threshold read 0.48354890929 V in a trim read and in the acquisition, and
+0.48256 V under the seed of sample 4.
 
 ## Documents
 
