@@ -35,5 +35,6 @@ op
 let offset = (v(xafe.vout) - v(vin))*1000
 echo "operating point: VOUT $&v(xafe.vout) V, VIN $&v(vin) V"
 echo "vout_offset_mv = $&offset"
+echo "vout_dc_v = $&v(xafe.vout)"
 .endc
 .end

@@ -36,6 +36,9 @@ tran 10n 10u
 let pw = -v(vdd)*i(VDD)
 meas tran power_w avg pw from=5u to=10u
 let power_mw = power_w*1000
+meas tran idd_a avg i(VDD) from=5u to=10u
+let idd_ma = -idd_a*1000
 echo "power_mw = $&power_mw"
+echo "idd_ma = $&idd_ma"
 .endc
 .end

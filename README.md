@@ -42,7 +42,7 @@ the controller's RTL acting through Icarus co-simulation.
 | Driver loop phase margin, lowest case | 73.3 deg | 73.6 deg | 70.1 deg | at least 50 deg |
 | Subtractor loop phase margin | 64.9 deg | 70.0 deg | 61.7 deg | at least 50 deg |
 | Bias start-up after 1.62 V, 1 us and 100 us ramps | 0 us | 0 us | 0 us | at most 5 us |
-| Supply power | 3.33 mW | | | at most 7 mW at tt |
+| Supply power | 3.33 mW | 1.91 mW | 6.15 mW | at most 7 mW at tt |
 | Largest excursion from bias during the pulse | 115 mV | 114 mV | 116 mV | at most 300 mV |
 | Driver output offset, mean - 3 sigma and mean + 3 sigma over 10 samples | -2.7 mV, 5.1 mV | | | reported |
 | Input-referred noise at 1 MHz (estimate from .noise) | 58 nV/rtHz | 55 nV/rtHz | 74 nV/rtHz | 20 nV/rtHz (stretch, missed) |
