@@ -178,9 +178,13 @@ def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag
 def trim_channel(conditions, antenna, report=print):
     """Production trim at 27 C and 1.8 V."""
     y_ref = reference_admittance(1e6)
+    done = {}
 
+    # reuse a read of the same load and code, because the simulation would repeat exactly
     def read(load, code):
-        value = sine_read(conditions, load, code, antenna)
+        if (load, code) not in done:
+            done[load, code] = sine_read(conditions, load, code, antenna)
+        value = done[load, code]
         report(f"trim read {load} at code {code}: Y = {value.real:.4e} {value.imag:+.4e}j S")
         return value
 
@@ -201,7 +205,7 @@ def fire_times():
     return fire_a, fire_b
 
 
-def stimulus(vdd_half):
+def stimulus():
     """PWL points of both pulses, 1 ns apart across each pulse."""
     points = [(0.0, 0.0)]
     for fire in fire_times():
@@ -221,7 +225,7 @@ def acquisition(conditions, code, antenna, tag="acq"):
                               capture_output=True, text=True)
         if done.returncode != 0:
             raise ChannelError(f"iverilog failed: {done.stderr}")
-    pwl, end = stimulus(conditions.vdd / 2)
+    pwl, end = stimulus()
     lines = common(conditions, conditions.vdd, conditions.temp, "antenna", antenna)
     lines += ["",
               "* clock, reset and strobes from 50 Ohm",
