@@ -107,8 +107,9 @@ Second review
        operating point; the bench fails when the current never enters the band, or when the
        operating point itself holds less than 5 uA.
      - ``startup`` at every corner and both ramps, loaded by the real blocks; ``iref_ua`` is a
-       row of the project (13.9 uA at ss_cold). With the start-up device removed at ss_cold the
-       current stayed at 2 pA and the bench failed.
+       row of the project (13.9 uA at ss_cold). In a development run of the bench at ss_cold with
+       the start-up device removed (schematic, diode loads), the current stayed at 2 pA and the
+       bench failed.
    * - 2
      - At power-up with the board capacitor empty, ANT is near 0 V while VOUT rails high, so an
        off switch whose n-well is tied to one signal side is forward-biased.

@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each failure met while the first cut was built, with its cause and the fix. Figures are from the
-named bench on the schematic.
+named bench on the schematic. Those of the driver, subtractor, buffer and bias come from the
+first-cut development runs of each block at one corner, in which an ideal 20 uA source stood in for
+saimp_bias and kit devices for the neighbouring blocks, so they differ from the figures of the
+finished channel.
 
 Driver
 ------

@@ -131,8 +131,9 @@ def load_admittance(load, freq, antenna):
 
 
 def run(deck_path, log_path):
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=open(log_path, "w"),
-                          stderr=subprocess.STDOUT, cwd=deck_path.parent)
+    with open(log_path, "w") as log_file:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log_file,
+                              stderr=subprocess.STDOUT, cwd=deck_path.parent)
     log = log_path.read_text()
     if done.returncode != 0 or re.search(r"(?im)^\s*error|singular matrix|timestep too small|simulation interrupted", log):
         tail = "\n".join(log.splitlines()[-15:])

@@ -48,6 +48,9 @@ the controller's RTL acting through Icarus co-simulation.
 | Input-referred noise at 1 MHz (estimate from .noise) | 58 nV/rtHz | 55 nV/rtHz | 74 nV/rtHz | 20 nV/rtHz (stretch, missed) |
 | Stored trim code | 15 | 4 | 28 | 3 to 28 |
 
+Supply power at ss_cold and ff_hot is read from the power bench's logs of the same run, which runs
+at every corner for the supply-current row, while the specification's power row judges tt alone.
+
 ![Channel at tt](doc/channel_tt.png)
 
 The plot above comes from `make sim CORNER=tt` on the schematics, drawn by `make plots`
