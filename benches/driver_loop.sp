@@ -1,5 +1,5 @@
 saimp driver loop gain
-.include cells/saimp_subtractor.spice
+.include benches/frontend.spice
 .param vcm={vdd/2}
 .param vin_offset=0
 .param code=16
@@ -36,23 +36,9 @@ VT4 trim4 0 {b4*vdd}
 IZERO 0 zero 1n
 XMZR zero zero vref 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* front end leaves as saimp_afe wires them, opened at the driver's INN
-Xbias vdd 0 ib_drv ib_sub ib_buf saimp_bias
-Xdrv vdd 0 inp inn vout ib_drv saimp_driver
-Xfb vout ant trim0 trim1 trim2 trim3 trim4 vdd 0 saimp_feedback
-Xsel vout ant vcm sel sp sn vdd 0 saimp_select
-Xsub sp sn vref sub_out ib_sub vdd 0 zero saimp_subtractor
-Xbuf sub_out out ib_buf vdd 0 saimp_buffer
-Cw_vout vout 0 60f
-Cw_ant ant 0 80f
-Cw_sp sp 0 25f
-Cw_sn sn 0 25f
-Cw_sub sub_out 0 20f
-Cw_out out 0 40f
-Cw_vin inp 0 30f
-Cw_drv ib_drv 0 30f
-Cw_sub_ib ib_sub 0 30f
-Cw_buf_ib ib_buf 0 30f
+* front end, opened at the driver's INN
+Xfe vdd 0 inp vcm vref ant vout out sel trim0 trim1 trim2 trim3 trim4 zero
++ inn an an ib_drv ib_drv sub_out saimp_bench_frontend
 
 * Tian probe at the driver's inverting input
 VPROBE inn ant DC 0 AC 0
@@ -77,7 +63,7 @@ set failed = 0
 alterparam vin_offset = -0.05
 reset
 op
-let tail_vds = v(xdrv.tail)*1000
+let tail_vds = v(xfe.xdrv.tail)*1000
 set tail_vds_mv = $&tail_vds
 echo "operating point at VIN = VCM - 50 mV: tail Vds $tail_vds_mv mV"
 

@@ -19,7 +19,10 @@ VT1 trim1 0 0
 VT2 trim2 0 0
 VT3 trim3 0 0
 ET4 trim4 0 vdd 0 1
-EZERO zero 0 vdd 0 1
+
+* ZERO released at 16 ms, as the controller does 2 us after the first SEL edge of an acquisition
+VZCTL zero_ctl 0 pwl(0 1 16m 1 16.0000005m 0)
+BZERO zero 0 v = v(vdd)*v(zero_ctl)
 
 XAFE vdd 0 vin vcm vref ant out sel trim0 trim1 trim2 trim3 trim4 zero saimp_afe
 
@@ -72,7 +75,7 @@ foreach device $switches
 end
 
 * every node starts uncharged
-tran 100n 16m 0 2u uic
+tran 100n 16.018m 0 2u uic
 
 * worst forward bias of a switch's p+/n-well junction
 let forward = vecmax(v(xafe.vout) - v(xafe.xsel.apmid))
@@ -118,7 +121,7 @@ let outside = abs(v(xafe.vout) - v(ant)) gt 1m
 let ilast = vecmax(outside*index)
 let settle_ms = 1000*time[ilast]
 
-* subtractor inputs back at their bias
+* subtractor inputs against their bias 18 us after ZERO fell, where the first FIRE comes
 let ap_offset_mv = 1000*(v(xafe.xsub.ap)[npoint-1] - v(vref)[npoint-1])
 let an_offset_mv = 1000*(v(xafe.xsub.an)[npoint-1] - v(xafe.sub_out)[npoint-1])
 

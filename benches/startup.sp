@@ -1,5 +1,5 @@
 saimp bias start-up from a supply ramp
-.include cells/saimp_subtractor.spice
+.include benches/frontend.spice
 .param ramp_us=1
 
 * supply and bench levels ramp together from zero
@@ -20,24 +20,10 @@ VT3 trim3 0 0
 ET4 trim4 0 vdd 0 1
 EZERO zero 0 vdd 0 1
 
-* front end leaves as saimp_afe wires them, the driver reference through a sense source
-Xbias vdd 0 ib_sense ib_sub ib_buf saimp_bias
+* front end, the driver reference through a sense source
+Xfe vdd 0 vin vcm vref ant vout out sel trim0 trim1 trim2 trim3 trim4 zero
++ ant an an ib_sense ib_drv sub_out saimp_bench_frontend
 VSENSE ib_drv ib_sense 0
-Xdrv vdd 0 vin ant vout ib_drv saimp_driver
-Xfb vout ant trim0 trim1 trim2 trim3 trim4 vdd 0 saimp_feedback
-Xsel vout ant vcm sel sp sn vdd 0 saimp_select
-Xsub sp sn vref sub_out ib_sub vdd 0 zero saimp_subtractor
-Xbuf sub_out out ib_buf vdd 0 saimp_buffer
-Cw_vout vout 0 60f
-Cw_ant ant 0 80f
-Cw_sp sp 0 25f
-Cw_sn sn 0 25f
-Cw_sub sub_out 0 20f
-Cw_out out 0 40f
-Cw_vin vin 0 30f
-Cw_drv ib_drv 0 30f
-Cw_sub_ib ib_sub 0 30f
-Cw_buf_ib ib_buf 0 30f
 
 * pad, empty board capacitor, antenna and ADC
 CPAD ant 0 2p
@@ -50,7 +36,7 @@ CADC out 0 5p
 .tran 2n {ramp_us*1u+20u} 0 10n
 
 .control
-save v(vdd) i(VSENSE) i(VDD) v(ib_drv) v(xbias.nbias) v(xbias.pgate) v(xbias.kick) v(xbias.nsource)
+save v(vdd) i(VSENSE) i(VDD) v(ib_drv) v(xfe.xbias.nbias) v(xfe.xbias.pgate) v(xfe.xbias.kick) v(xfe.xbias.nsource)
 
 * take the working current at full supply
 echo "startup: operating point at full supply"
@@ -59,7 +45,7 @@ let iwork = i(VSENSE)
 let itotal = -i(VDD)
 let vfull = v(vdd)
 echo "startup: iref $&iwork A, supply $&itotal A, IB_DRV at $&v(ib_drv) V"
-echo "startup: nbias $&v(xbias.nbias) V, pgate $&v(xbias.pgate) V, nsource $&v(xbias.nsource) V, kick $&v(xbias.kick) V"
+echo "startup: nbias $&v(xfe.xbias.nbias) V, pgate $&v(xfe.xbias.pgate) V, nsource $&v(xfe.xbias.nsource) V, kick $&v(xfe.xbias.kick) V"
 
 * ramp the supply
 echo "startup: supply ramp"

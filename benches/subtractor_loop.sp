@@ -1,4 +1,5 @@
 saimp subtractor loop gain
+.include benches/frontend.spice
 .param vcm={vdd/2}
 .param vin_offset=0
 .param code=16
@@ -9,6 +10,7 @@ saimp subtractor loop gain
 .param b2={floor(code/4) - 2*floor(code/8)}
 .param b3={floor(code/8) - 2*floor(code/16)}
 .param b4={floor(code/16)}
+.param reset_mode=0
 
 * supply and bench levels
 VDD vdd 0 {vdd}
@@ -35,24 +37,13 @@ VT4 trim4 0 {b4*vdd}
 IZERO 0 zero 1n
 XMZR zero zero vref 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* front end leaves as saimp_afe wires them, the subtractor opened at its OTA's INN
-Xbias vdd 0 ib_drv ib_sub ib_buf saimp_bias
-Xdrv vdd 0 inp ant vout ib_drv saimp_driver
-Xfb vout ant trim0 trim1 trim2 trim3 trim4 vdd 0 saimp_feedback
-Xsel vout ant vcm sel sp sn vdd 0 saimp_select
-XOTA vdd 0 ap inn sub_out ib_sub saimp_fcota
-XNET sp sn vref sub_out ap an zero 0 saimp_diffnet
-Xbuf sub_out out ib_buf vdd 0 saimp_buffer
-Cw_vout vout 0 60f
-Cw_ant ant 0 80f
-Cw_sp sp 0 25f
-Cw_sn sn 0 25f
-Cw_sub sub_out 0 20f
-Cw_out out 0 40f
-Cw_vin inp 0 30f
-Cw_drv ib_drv 0 30f
-Cw_sub_ib ib_sub 0 30f
-Cw_buf_ib ib_buf 0 30f
+* ZERO asserted from 50 Ohm in the reset mode
+VZON zero_drive 0 {vdd}
+RZON zero_drive zero {reset_mode > 0.5 ? 50 : 1e15}
+
+* front end, opened at the subtractor OTA's INN
+Xfe vdd 0 inp vcm vref ant vout out sel trim0 trim1 trim2 trim3 trim4 zero
++ ant inn an ib_drv ib_drv sub_out saimp_bench_frontend
 
 * buffer at the highest input, with a reference of its own
 Xbias_high vdd 0 ib_spare1 ib_spare2 ib_high saimp_bias
@@ -75,66 +66,112 @@ RANT antenna_l 0 4385.1
 CADC out 0 5p
 
 .control
+set pm_modes = ""
+set worst_pm = 1e30
+set failed = 0
 
-* operating point
-op
-let vsup = v(vdd)
-let ap_offset = (v(ap) - 0.5) * 1000
-let an_offset = (v(an) - v(sub_out)) * 1000
-let tail_vsd = vsup - v(xota.tail)
-let top_vsd = vsup - v(xota.topr)
-let buffer_vsd = vsup - v(out)
-let buffer_vsd_high = vsup - v(out_high)
-echo "vout_dc_v = $&v(sub_out)"
-echo "ap_offset_mv = $&ap_offset"
-echo "an_offset_mv = $&an_offset"
-echo "tail_vsd_v = $&tail_vsd"
-echo "fold_v = $&v(xota.foldr)"
-echo "mirror_v = $&v(xota.mirror)"
-echo "top_vsd_v = $&top_vsd"
-echo "buffer_out_dc_v = $&v(out)"
-echo "buffer_source_vsd_v = $&buffer_vsd"
-echo "buffer_source_vsd_high_v = $&buffer_vsd_high"
+* run the loop in the recording mode, then with the reset switches closed
+foreach mode 0 1
+  alterparam reset_mode = $mode
+  reset
 
-* voltage injection
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
-ac dec 40 1k 10g
-let tv = -v(an) / v(inn)
-let aol = v(sub_out) / (v(ap) - v(inn))
-let aol_db = db(aol)
-let buffer_ratio = mag(v(out) / v(sub_out))
-let buffer_db = db(buffer_ratio)
-meas ac gbw_hz when aol_db = 0 fall = last
-meas ac buffer_gain_1mhz find buffer_ratio at = 1e6
-meas ac aol_1mhz_db find aol_db at = 1e6
-let buffer_corner_db = db(buffer_gain_1mhz) - 3
-meas ac buffer_pole_hz when buffer_db = buffer_corner_db fall = 1
-let gbw_mhz = gbw_hz / 1e6
-let buffer_pole_mhz = buffer_pole_hz / 1e6
+  * operating point
+  op
+  if $mode = 0
+    let vsup = v(vdd)
+    let ap_offset = (v(xfe.ap) - 0.5) * 1000
+    let an_offset = (v(an) - v(sub_out)) * 1000
+    let tail_vsd = vsup - v(xfe.xota.tail)
+    let top_vsd = vsup - v(xfe.xota.topr)
+    let buffer_vsd = vsup - v(out)
+    let buffer_vsd_high = vsup - v(out_high)
+    echo "vout_dc_v = $&v(sub_out)"
+    echo "ap_offset_mv = $&ap_offset"
+    echo "an_offset_mv = $&an_offset"
+    echo "tail_vsd_v = $&tail_vsd"
+    echo "fold_v = $&v(xfe.xota.foldr)"
+    echo "mirror_v = $&v(xfe.xota.mirror)"
+    echo "top_vsd_v = $&top_vsd"
+    echo "buffer_out_dc_v = $&v(out)"
+    echo "buffer_source_vsd_v = $&buffer_vsd"
+    echo "buffer_source_vsd_high_v = $&buffer_vsd_high"
+  end
 
-* current injection
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 40 1k 10g
-let ia = -i(vprobe)
-let ifb = 1 - ia
-let ti = ifb / ia
+  * voltage injection
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 1k 10g
+  set vplot = $curplot
+  let tv = -v(an) / v(inn)
+  let aol = v(sub_out) / (v(xfe.ap) - v(inn))
+  let aol_db = db(aol)
+  let buffer_ratio = mag(v(out) / v(sub_out))
+  let buffer_db = db(buffer_ratio)
+  let gbw_hz = -1
+  let buffer_gain_1mhz = -1
+  let aol_1mhz_db = -1000
+  let buffer_pole_hz = -1
+  meas ac gbw_hz when aol_db = 0 fall = last
+  meas ac buffer_gain_1mhz find buffer_ratio at = 1e6
+  meas ac aol_1mhz_db find aol_db at = 1e6
+  let buffer_corner_db = db(buffer_gain_1mhz) - 3
+  meas ac buffer_pole_hz when buffer_db = buffer_corner_db fall = 1
+  let gbw_mhz = gbw_hz / 1e6
+  let buffer_pole_mhz = buffer_pole_hz / 1e6
+  set gbw_text = "$&gbw_mhz"
+  set aol_text = "$&aol_1mhz_db"
+  set buffer_gain_text = "$&buffer_gain_1mhz"
+  set buffer_pole_text = "$&buffer_pole_mhz"
+  if gbw_hz < 0 | buffer_gain_1mhz < 0 | aol_1mhz_db < -999 | buffer_pole_hz < 0
+    set failed = 1
+    echo "open-loop measurement failed in mode $mode"
+  end
 
-* combine the two injections
-let tv = ac1.tv
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac loop_hz when loop_db = 0 fall = last
-meas ac loop_phase_deg find loop_phase at = loop_hz
-meas ac loop_1mhz_db find loop_db at = 1e6
-let pm = 180 + loop_phase_deg
-let loop_mhz = loop_hz / 1e6
-echo "pm_deg = $&pm"
-echo "loop_mhz = $&loop_mhz"
-echo "gbw_mhz = $&ac1.gbw_mhz"
-echo "buffer_gain = $&ac1.buffer_gain_1mhz"
-echo "buffer_pole_mhz = $&ac1.buffer_pole_mhz"
+  * current injection
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 1k 10g
+  let ia = -i(vprobe)
+  let ifb = 1 - ia
+  let ti = ifb / ia
+
+  * combine the two injections
+  let tv = {$vplot}.tv
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  let loop_hz = -1
+  let loop_phase_deg = 1000
+  meas ac loop_hz when loop_db = 0 fall = last
+  meas ac loop_phase_deg find loop_phase at = loop_hz
+  if loop_hz < 0 | loop_phase_deg > 999
+    set failed = 1
+    echo "loop measurement failed in mode $mode"
+  else
+    let pm = 180 + loop_phase_deg
+    let loop_mhz = loop_hz / 1e6
+    if $mode = 0
+      echo "pm_record_deg = $&pm"
+      echo "loop_mhz = $&loop_mhz"
+      echo "gbw_mhz = $gbw_text"
+      echo "aol_1mhz_db = $aol_text"
+      echo "buffer_gain = $buffer_gain_text"
+      echo "buffer_pole_mhz = $buffer_pole_text"
+    else
+      echo "pm_reset_deg = $&pm"
+      echo "loop_reset_mhz = $&loop_mhz"
+    end
+    if pm < $worst_pm
+      set worst_pm = $&pm
+    end
+  end
+end
+
+* report the worse mode, or fail the run
+if $failed = 0
+  echo "pm_deg = $worst_pm"
+else
+  quit 1
+end
 .endc
 .end

@@ -15,7 +15,9 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from saimp import channel, measure  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import channel_decks as channel  # noqa: E402
+from saimp import measure  # noqa: E402
 
 
 def main():

@@ -4,6 +4,7 @@
 module saimp_ctrl #(
   parameter int unsigned WAIT_CYCLES   = 400,  // 20 us at 20 MHz
   parameter int unsigned RECORD_CYCLES = 400,  // 20 us at 20 MHz
+  parameter int unsigned GUARD_CYCLES  = 20,   // 1 us at 20 MHz
   parameter int unsigned ZERO_CYCLES   = 40,   // 2 us at 20 MHz
   parameter logic [4:0]  TRIM_RESET    = 5'd16
 ) (
@@ -19,27 +20,61 @@ module saimp_ctrl #(
   output logic       zero
 );
 
-  typedef enum logic [1:0] {IDLE, SETTLE, RECORD} state_t;
+  typedef enum logic [1:0] {IDLE, SETTLE, RECORD, GUARD} state_t;
 
-  localparam int unsigned COUNT_BITS = $clog2(WAIT_CYCLES + RECORD_CYCLES + 1);
+  localparam int unsigned COUNT_BITS = $clog2(WAIT_CYCLES + RECORD_CYCLES + GUARD_CYCLES + 1);
 
   state_t                state;
   logic                  pass_b;
   logic [COUNT_BITS-1:0] count;
 
-  // trim register, loaded only while idle
+  // reset synchroniser: asserts at once, releases on the clock
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // input synchronisers and rising-edge detects
+  // Each strobe passes two flops before any other flop sees it, so an edge near the clock
+  // reaches the sequencer and the trim register on one cycle. A held level starts nothing more.
+  logic [2:0] start_sync;
+  logic [2:0] load_sync;
+  logic       start_rise;
+  logic       load_rise;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      start_sync <= '0;
+      load_sync  <= '0;
+    end else begin
+      start_sync <= {start_sync[1:0], start};
+      load_sync  <= {load_sync[1:0], trim_load};
+    end
+  end
+
+  assign start_rise = start_sync[1] && !start_sync[2];
+  assign load_rise  = load_sync[1] && !load_sync[2];
+
+  // trim register, loaded only while idle
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
       trim <= TRIM_RESET;
-    else if (trim_load && !busy)
+    else if (load_rise && !busy)
       trim <= trim_in;
   end
 
   // two-pass sequencer
   // ZERO holds the subtractor's inputs at their bias whenever no record is running, because
   // its pseudo-resistors alone take minutes to restore them after power-up.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state  <= IDLE;
       pass_b <= 1'b0;
       count  <= '0;
@@ -51,7 +86,7 @@ module saimp_ctrl #(
       fire <= 1'b0;
       case (state)
         IDLE: begin
-          if (start) begin
+          if (start_rise) begin
             state  <= SETTLE;
             pass_b <= 1'b0;
             count  <= '0;
@@ -75,6 +110,15 @@ module saimp_ctrl #(
         RECORD: begin
           count <= count + 1'b1;
           if (count == COUNT_BITS'(RECORD_CYCLES - 1)) begin
+            state <= GUARD;
+            count <= '0;
+          end
+        end
+
+        // hold SEL and ZERO past the ADC's last sample, because their edges glitch OUT
+        GUARD: begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(GUARD_CYCLES - 1)) begin
             count <= '0;
             if (pass_b) begin
               state <= IDLE;

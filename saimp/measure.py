@@ -24,24 +24,45 @@ def zf_nominal(freq):
 
 @dataclasses.dataclass(frozen=True)
 class Antenna:
-    """Short dipole in plasma: C0 in parallel with a series L and R."""
+    """Short dipole in plasma: C0 in parallel with a series L and R.
+
+    A plasma frequency of 0 leaves the bare C0, as outside the plasma or on a bench capacitor.
+    """
 
     c0: float = 10e-12
     plasma_hz: float = 0.617e6
     collision_ratio: float = 0.17
 
+    def __post_init__(self):
+        for name in ("c0", "plasma_hz", "collision_ratio"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise ValueError(f"antenna {name} must be a finite number of at least 0, got {value!r}")
+        if self.c0 == 0:
+            raise ValueError("antenna c0 must be above 0")
+
+    @property
+    def bare(self):
+        return self.plasma_hz == 0
+
     @property
     def inductance(self):
+        if self.bare:
+            return math.inf
         wp = 2 * math.pi * self.plasma_hz
         return 1.0 / (self.c0 * wp**2)
 
     @property
     def resistance(self):
+        if self.bare:
+            return math.inf
         wp = 2 * math.pi * self.plasma_hz
         return self.collision_ratio * wp * self.inductance
 
     def impedance(self, freq):
         w = 2 * np.pi * np.asarray(freq, dtype=float)
+        if self.bare:
+            return 1.0 / (1j * w * self.c0)
         branch = self.resistance + 1j * w * self.inductance
         return 1.0 / (1j * w * self.c0 + 1.0 / branch)
 

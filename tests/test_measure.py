@@ -63,6 +63,21 @@ def test_antenna_parameters_move_the_model():
     assert abs(measure.error_pct(z, other.impedance(1e6))) > 3
 
 
+def test_bare_capacitor_antenna_is_measured():
+    bare = measure.Antenna(c0=10e-12, plasma_hz=0)
+    assert bare.impedance(1e6) == pytest.approx(1 / (2j * np.pi * 1e6 * 10e-12))
+    z = z_at("pass_a_capacitor.txt", "pass_b_capacitor.txt")
+    assert measure.error_pct(z, bare.impedance(1e6)) == pytest.approx(0.0, abs=0.05)
+    assert abs(measure.error_pct(z, measure.Antenna(c0=20e-12, plasma_hz=0).impedance(1e6))) > 40
+
+
+@pytest.mark.parametrize("field, value", [("c0", -10e-12), ("c0", 0.0), ("plasma_hz", -1.0),
+                                          ("plasma_hz", float("nan")), ("collision_ratio", float("inf"))])
+def test_antenna_rejects_negative_and_non_finite_values(field, value):
+    with pytest.raises(ValueError, match=field):
+        measure.Antenna(**{field: value})
+
+
 def test_sel_edge_tail_needs_the_long_wait():
     # 0.5 mV tail of a 10 mV driver offset, decaying with Rf Cf = 1 us from the SEL edge
     short = z_at("pass_a_resistor_wait10.txt", "pass_b_resistor.txt")

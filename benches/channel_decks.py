@@ -9,7 +9,7 @@ import subprocess
 
 import numpy as np
 
-from . import measure, trim
+from saimp import measure, trim
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -18,8 +18,10 @@ PARENTS = ["cells/saimp_subtractor.spice", "cells/saimp_afe.spice"]
 CLOCK_PERIOD = 50e-9
 CLOCK_DELAY = 25e-9
 EDGE = 0.5e-9
+SYNC_CYCLES = 2
 WAIT_CYCLES = 400
 RECORD_CYCLES = 400
+GUARD_CYCLES = 20
 START_AT = 1.2e-6
 TRIM_LOAD_AT = 0.8e-6
 RESET_RELEASE = 0.4e-6
@@ -27,9 +29,11 @@ PULSE_DELAY = 300e-9
 PULSE_TAU = 20e-9
 PULSE_V0 = 50e-3
 FIRE_TOLERANCE = 1e-9
+WINDOW_SHIFT = 20e-9
 SINE_AMPLITUDE = 50e-3
 SINE_SETTLE = 12e-6
 SINE_PERIODS = 8
+SINE_ZERO_RELEASE = 2e-6
 PAD_CAP = 2e-12
 BOARD_CAP = 100e-9
 REFERENCE_CAP = 10e-12
@@ -104,9 +108,10 @@ def common(conditions, vdd, temp, load, antenna):
              f"CADC out 0 {ADC_CAP}"]
     if load == "antenna":
         lines += [f"CBOARD ant antx {BOARD_CAP}",
-                  f"C0ANT antx 0 {antenna.c0}",
-                  f"LANT antx antl {antenna.inductance}",
-                  f"RANT antl 0 {antenna.resistance}"]
+                  f"C0ANT antx 0 {antenna.c0}"]
+        if not antenna.bare:
+            lines += [f"LANT antx antl {antenna.inductance}",
+                      f"RANT antl 0 {antenna.resistance}"]
     elif load == "ref":
         lines += [f"CBOARD ant antx {BOARD_CAP}",
                   f"CREF antx 0 {REFERENCE_CAP}",
@@ -135,7 +140,9 @@ def run(deck_path, log_path):
         done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log_file,
                               stderr=subprocess.STDOUT, cwd=deck_path.parent)
     log = log_path.read_text()
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|singular matrix|timestep too small|simulation interrupted", log):
+    # d_cosim only warns when its simulator did not start, so its messages fail the run here
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|singular matrix|timestep too small|simulation interrupted"
+                                          r"|unable to open input file|co-simulator input counts", log):
         tail = "\n".join(log.splitlines()[-15:])
         raise ChannelError(f"ngspice failed on {deck_path.name} (exit {done.returncode}):\n{tail}")
     return log
@@ -147,31 +154,36 @@ def check_temperature(log, temp, deck):
         raise ChannelError(f"{deck}: analysis ran at TEMP {seen}, expected {temp}")
 
 
-def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag=""):
+def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag="", report=None):
     """Admittance read at one tone with the select held in each pass."""
     results = {}
+    ap_read = {}
     for sel in (0, 1):
         name = f"read_{tag}{load}_{code:02d}_sel{sel}"
         lines = common(conditions, vdd, temp, load, antenna)
-        levels = {"sel": sel, "fire": 0, "busy": 0, "zero": 0}
+        levels = {"sel": sel, "fire": 0, "busy": 0}
         levels |= {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
-        lines += ["", "* held logic levels"]
-        lines += [f"VD{name_} d{name_} 0 {'{vdd}' if levels[name_] else 0}" for name_ in BUFFERED]
+        lines += ["", "* held logic levels, ZERO released after the operating point as the controller does"]
+        lines += [f"VD{name_} d{name_} 0 {'{vdd}' if levels[name_] else 0}" for name_ in BUFFERED if name_ != "zero"]
+        lines += [f"VDzero dzero 0 pwl(0 {{vdd}} {SINE_ZERO_RELEASE} {{vdd}} {SINE_ZERO_RELEASE + EDGE} 0)"]
         lines += ["", "* tone behind 50 Ohm",
                   f"VINS vin_src 0 sin({{vdd/2}} {SINE_AMPLITUDE} {freq})",
                   "RIN vin_src vin 50",
                   "",
                   ".control",
                   f"tran 1n {SINE_SETTLE + SINE_PERIODS / freq:.4e} 0 2n",
-                  f"wrdata {name}.txt v(out)",
+                  f"wrdata {name}.txt v(out) v(xafe.xsub.ap)",
                   ".endc",
                   ".end"]
         deck = conditions.folder / f"{name}.sp"
         deck.write_text(f"saimp trim read {name}\n" + "\n".join(lines) + "\n")
         log = run(deck, conditions.folder / f"{name}.log")
         check_temperature(log, temp, deck.name)
-        time, volts = measure.read_record(conditions.folder / f"{name}.txt")
-        results[sel] = measure.tone(time, volts, freq, SINE_SETTLE, SINE_PERIODS)
+        columns = read_columns(conditions.folder / f"{name}.txt", ["out", "ap"])
+        results[sel] = measure.tone(columns["time"], columns["out"], freq, SINE_SETTLE, SINE_PERIODS)
+        ap_read[sel] = float(np.mean(columns["ap"][columns["time"] >= SINE_SETTLE]))
+    if report:
+        report(f"read {load} at code {code}: AP {ap_read[0]:.4f} V in pass A, {ap_read[1]:.4f} V in pass B")
     z = measure.zf_nominal(freq) * results[1] / results[0]
     return 1.0 / z
 
@@ -184,7 +196,7 @@ def trim_channel(conditions, antenna, report=print):
     # reuse a read of the same load and code, because the simulation would repeat exactly
     def read(load, code):
         if (load, code) not in done:
-            done[load, code] = sine_read(conditions, load, code, antenna)
+            done[load, code] = sine_read(conditions, load, code, antenna, report=report)
         value = done[load, code]
         report(f"trim read {load} at code {code}: Y = {value.real:.4e} {value.imag:+.4e}j S")
         return value
@@ -192,33 +204,33 @@ def trim_channel(conditions, antenna, report=print):
     return trim.search(read, y_ref)
 
 
-def pulse(t, centre):
+def pulse(t, centre, v0=PULSE_V0):
     u = (t - centre) / PULSE_TAU
-    return -PULSE_V0 * u * np.exp(-(u * u - 1) / 2)
+    return -v0 * u * np.exp(-(u * u - 1) / 2)
 
 
 def fire_times():
-    """FIRE edges that the sequencer is designed to give, from the clock edge that samples START."""
+    """FIRE edges that the sequencer is designed to give, from the clock edge that first samples START."""
     first = math.ceil((START_AT - CLOCK_DELAY) / CLOCK_PERIOD)
     sample = CLOCK_DELAY + first * CLOCK_PERIOD + EDGE / 2
-    fire_a = sample + WAIT_CYCLES * CLOCK_PERIOD
-    fire_b = sample + (2 * WAIT_CYCLES + RECORD_CYCLES) * CLOCK_PERIOD
+    fire_a = sample + (SYNC_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
+    fire_b = fire_a + (RECORD_CYCLES + GUARD_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
     return fire_a, fire_b
 
 
-def stimulus():
+def stimulus(v0=PULSE_V0):
     """PWL points of both pulses, 1 ns apart across each pulse."""
     points = [(0.0, 0.0)]
     for fire in fire_times():
         centre = fire + PULSE_DELAY
         for t in np.arange(centre - 12 * PULSE_TAU, centre + 12 * PULSE_TAU + 0.5e-9, 1e-9):
-            points.append((t, pulse(t, centre)))
+            points.append((t, pulse(t, centre, v0)))
     end = fire_times()[1] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6
     points.append((end, 0.0))
     return " ".join(f"{t:.10e} {{vdd/2{v:+.9e}}}" for t, v in points), end
 
 
-def acquisition(conditions, code, antenna, tag="acq"):
+def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0):
     """One two-pass acquisition with the controller acting, at the corner's supply and temperature."""
     vvp = conditions.folder / "saimp_ctrl.vvp"
     if not vvp.exists():
@@ -226,7 +238,7 @@ def acquisition(conditions, code, antenna, tag="acq"):
                               capture_output=True, text=True)
         if done.returncode != 0:
             raise ChannelError(f"iverilog failed: {done.stderr}")
-    pwl, end = stimulus()
+    pwl, end = stimulus(v0)
     lines = common(conditions, conditions.vdd, conditions.temp, "antenna", antenna)
     lines += ["",
               "* clock, reset and strobes from 50 Ohm",
@@ -245,7 +257,8 @@ def acquisition(conditions, code, antenna, tag="acq"):
               ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
               "ACTRL [dclk drst_n dstart dtrim_load dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0] "
               "[qsel qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qfire qbusy qzero] controller",
-              f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+              # ngspice lowercases this path, so it names the file beside the deck alone
+              f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12',
               "AOUT [" + " ".join(f"q{name}" for name in BUFFERED) + "] [" + " ".join(f"d{name}" for name in BUFFERED) + "] to_analog",
               ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
               "",
