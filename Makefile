@@ -3,9 +3,18 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIGNOFF ?= signoff
+CELLS := saimp_driver saimp_bias
+
+# antenna of make sim, the specification's when empty (C0=6p PLASMA_HZ=1.5e6 COLLISION=0.05)
+C0 ?=
+PLASMA_HZ ?=
+COLLISION ?=
+ANTENNA := SAIMP_C0=$(C0) SAIMP_PLASMA_HZ=$(PLASMA_HZ) SAIMP_COLLISION=$(COLLISION)
 
 .PHONY: sim trim test unit signoff plots cases clean
+.PHONY: layout drc lvs pex layout-plots
 
 # Python packages the measurement code imports
 build/.packages: requirements.txt
@@ -13,20 +22,20 @@ build/.packages: requirements.txt
 	mkdir -p build && touch $@
 
 # trim and one acquisition at one corner
-sim: build/.packages
-	$(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0
+sim: build/.packages layout
+	$(ANTENNA) $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0
 
 # production trim alone
-trim: build/.packages
-	SAIMP_TRIM_ONLY=1 $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0
+trim: build/.packages layout
+	SAIMP_TRIM_ONLY=1 $(ANTENNA) $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0
 
 # unit tests, then every configuration whole
-test: unit signoff
+test: unit layout signoff
 
 unit: build/.packages
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -36,9 +45,61 @@ signoff:
 plots: build/.packages
 	$(PYTHON) doc/plot_channel.py --corner $(CORNER)
 
+# drawn core: GDS, then the checks of the core's configuration
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/devices.py
+	$(KLAYOUT_PYTHON) $<
+
+drc: layout
+	$(SIGNOFF) run signoff/saimp_core.toml --only drc
+
+lvs: layout
+	$(SIGNOFF) run signoff/saimp_core.toml --only lvs
+
+pex: layout
+	$(SIGNOFF) run signoff/saimp_core.toml --only pex
+
+layout-plots: layout
+	$(KLAYOUT_PYTHON) doc/plot_layout.py
+
 # regenerate the measurement test cases
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 clean:
 	rm -rf build spec
+
+# Corners table, mismatch and crossings runs, outside CI
+.PHONY: corners mc crossings
+
+RUN_JOBS ?= 3
+MC_SAMPLES ?= 30
+CORNER_BENCHES := driver_loop subtractor_loop startup power switches noise offset powerup channel linearity
+CROSSING_BENCHES := driver_loop subtractor_loop startup switches power
+CROSSINGS := crossings/saimp_crossings.toml
+CORNERS_SIM := $(SIGNOFF) sim signoff/saimp.toml $(CORNER_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(RUN_JOBS) --out build/corners/run
+MC_SIM := $(SIGNOFF) sim signoff/saimp.toml channel offset --corner tt --samples $(MC_SAMPLES) -j $(RUN_JOBS) --out build/mc/run
+CROSSINGS_SHORT_SIM := $(SIGNOFF) sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(RUN_JOBS) --out build/crossings/short/run
+CROSSINGS_CHANNEL_SIM := $(SIGNOFF) sim $(CROSSINGS) channel -j $(RUN_JOBS) --out build/crossings/channel/run
+
+# Each run keeps its console log and exit status beside its folder, and the table is written
+# even when a run fails, so a failed corner reads "failed" in the document.
+corners: build/.packages
+	$(PYTHON) doc/tables.py state build/corners --command "$(CORNERS_SIM)"
+	{ $(CORNERS_SIM); echo $$? > build/corners/status; } 2>&1 | tee build/corners/sim.log
+	$(PYTHON) doc/tables.py corners build/corners doc/corners.rst
+
+mc: build/.packages
+	$(PYTHON) doc/tables.py state build/mc --command "$(MC_SIM)"
+	{ $(MC_SIM); echo $$? > build/mc/status; } 2>&1 | tee build/mc/sim.log
+	$(PYTHON) doc/tables.py mismatch build/mc doc/mismatch.rst
+
+crossings: build/.packages
+	$(SIGNOFF) validate $(CROSSINGS)
+	$(PYTHON) doc/tables.py same-entries $(CROSSINGS) signoff/saimp.toml
+	$(PYTHON) doc/tables.py state build/crossings/short --command "$(CROSSINGS_SHORT_SIM)"
+	{ $(CROSSINGS_SHORT_SIM); echo $$? > build/crossings/short/status; } 2>&1 | tee build/crossings/short/sim.log
+	$(PYTHON) doc/tables.py state build/crossings/channel --command "$(CROSSINGS_CHANNEL_SIM)"
+	{ $(CROSSINGS_CHANNEL_SIM); echo $$? > build/crossings/channel/status; } 2>&1 | tee build/crossings/channel/sim.log
+	$(PYTHON) doc/tables.py crossings build/crossings doc/crossings.rst

@@ -167,12 +167,15 @@ def main():
     # impedance at 1 MHz and 10 MHz from the two passes
     out = (time, columns["out"])
     freq, z = measure.divide(out, out, designed[0], designed[1])
+    band_worst = 0.0
     for target, name in ((1e6, "z_error_pct"), (10e6, "z_error_10mhz_pct")):
         z_ant = open_subtracted(result, target, measure.at_frequency(freq, z, target))
         mhz = int(round(target / 1e6))
         say(f"|Z| at {mhz} MHz {abs(z_ant) / 1e3:.4f} kOhm, model {abs(antenna.impedance(target)) / 1e3:.4f} kOhm")
         figure(f"z_{mhz}mhz_kohm", abs(z_ant) / 1e3)
-        figure(name, measure.error_pct(z_ant, antenna.impedance(target)))
+        error = measure.error_pct(z_ant, antenna.impedance(target))
+        figure(name, error)
+        band_worst = max(band_worst, error, key=abs)
 
     # phase at 1 MHz
     z_1mhz = open_subtracted(result, 1e6, measure.at_frequency(freq, z, 1e6))
@@ -181,7 +184,6 @@ def main():
     figure("phase_error_deg", phase_deg(z_1mhz / model_1mhz))
 
     # error over the band
-    band_worst = 0.0
     for mhz in BAND_MHZ:
         target = mhz * 1e6
         z_ant = open_subtracted(result, target, measure.at_frequency(freq, z, target))
