@@ -36,20 +36,15 @@ CADC out 0 5p
 
 .control
 save v(vdd) v(xafe.vout) v(ant) v(xafe.sp) v(xafe.sn) v(vcm) v(xafe.xsub.ap) v(xafe.xsub.an) v(vref) v(xafe.sub_out)
-+ v(xafe.xsel.apmid) v(xafe.xsel.anmid) v(xafe.xsel.bpmid) v(xafe.xsel.bnmid)
 + v(xafe.xfb.bottom0) v(xafe.xfb.bottom1) v(xafe.xfb.bottom2) v(xafe.xfb.bottom3) v(xafe.xfb.bottom4)
 + v(xafe.xfb.amid0) v(xafe.xfb.amid1) v(xafe.xfb.amid2) v(xafe.xfb.amid3) v(xafe.xfb.amid4)
 + v(xafe.xfb.omid0) v(xafe.xfb.omid1) v(xafe.xfb.omid2) v(xafe.xfb.omid3) v(xafe.xfb.omid4)
 
 * junction currents of every switch PMOS
-set switches = ( m.xafe.xsel.xapp1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xsel.xapp2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xsel.xanp1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xsel.xanp2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xsel.xbpp1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xsel.xbpp2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xsel.xbnp1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xsel.xbnp2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( m.xafe.xsel.xapp.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xanp.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xbpp.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xsel.xbnp.msky130_fd_pr__pfet_01v8_lvt )
 set switches = ( $switches m.xafe.xfb.xa0p1.msky130_fd_pr__pfet_01v8_lvt )
 set switches = ( $switches m.xafe.xfb.xa0p2.msky130_fd_pr__pfet_01v8_lvt )
 set switches = ( $switches m.xafe.xfb.xo0p1.msky130_fd_pr__pfet_01v8_lvt )
@@ -78,15 +73,7 @@ end
 tran 100n 16.018m 0 2u uic
 
 * worst forward bias of a switch's p+/n-well junction
-let forward = vecmax(v(xafe.vout) - v(xafe.xsel.apmid))
-let forward = max(forward, vecmax(v(xafe.sp) - v(xafe.xsel.apmid)))
-let forward = max(forward, vecmax(v(ant) - v(xafe.xsel.anmid)))
-let forward = max(forward, vecmax(v(xafe.sn) - v(xafe.xsel.anmid)))
-let forward = max(forward, vecmax(v(ant) - v(xafe.xsel.bpmid)))
-let forward = max(forward, vecmax(v(xafe.sp) - v(xafe.xsel.bpmid)))
-let forward = max(forward, vecmax(v(vcm) - v(xafe.xsel.bnmid)))
-let forward = max(forward, vecmax(v(xafe.sn) - v(xafe.xsel.bnmid)))
-let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid0)))
+let forward = vecmax(v(ant) - v(xafe.xfb.amid0))
 let forward = max(forward, vecmax(v(xafe.xfb.bottom0) - v(xafe.xfb.amid0)))
 let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid0)))
 let forward = max(forward, vecmax(v(xafe.xfb.bottom0) - v(xafe.xfb.omid0)))
