@@ -37,34 +37,22 @@ CADC out 0 5p
 .control
 save v(vdd) v(xafe.vout) v(ant) v(xafe.sp) v(xafe.sn) v(vcm) v(xafe.xsub.ap) v(xafe.xsub.an) v(vref) v(xafe.sub_out)
 + v(xafe.xfb.bottom0) v(xafe.xfb.bottom1) v(xafe.xfb.bottom2) v(xafe.xfb.bottom3) v(xafe.xfb.bottom4)
-+ v(xafe.xfb.amid0) v(xafe.xfb.amid1) v(xafe.xfb.amid2) v(xafe.xfb.amid3) v(xafe.xfb.amid4)
-+ v(xafe.xfb.omid0) v(xafe.xfb.omid1) v(xafe.xfb.omid2) v(xafe.xfb.omid3) v(xafe.xfb.omid4)
 
 * junction currents of every switch PMOS
 set switches = ( m.xafe.xsel.xapp.msky130_fd_pr__pfet_01v8_lvt )
 set switches = ( $switches m.xafe.xsel.xanp.msky130_fd_pr__pfet_01v8_lvt )
 set switches = ( $switches m.xafe.xsel.xbpp.msky130_fd_pr__pfet_01v8_lvt )
 set switches = ( $switches m.xafe.xsel.xbnp.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa0p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa0p2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo0p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo0p2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa1p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa1p2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo1p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo1p2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa2p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa2p2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo2p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo2p2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa3p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa3p2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo3p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo3p2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa4p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xa4p2.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo4p1.msky130_fd_pr__pfet_01v8_lvt )
-set switches = ( $switches m.xafe.xfb.xo4p2.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa0p.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo0p.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa1p.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo1p.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa2p.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo2p.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa3p.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo3p.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xa4p.msky130_fd_pr__pfet_01v8_lvt )
+set switches = ( $switches m.xafe.xfb.xo4p.msky130_fd_pr__pfet_01v8_lvt )
 foreach device $switches
   save @{$device}[ibs] @{$device}[ibd]
 end
@@ -72,27 +60,17 @@ end
 * every node starts uncharged
 tran 100n 16.018m 0 2u uic
 
-* worst forward bias of a switch's p+/n-well junction
-let forward = vecmax(v(ant) - v(xafe.xfb.amid0))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom0) - v(xafe.xfb.amid0)))
-let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid0)))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom0) - v(xafe.xfb.omid0)))
-let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid1)))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom1) - v(xafe.xfb.amid1)))
-let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid1)))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom1) - v(xafe.xfb.omid1)))
-let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid2)))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom2) - v(xafe.xfb.amid2)))
-let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid2)))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom2) - v(xafe.xfb.omid2)))
-let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid3)))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom3) - v(xafe.xfb.amid3)))
-let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid3)))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom3) - v(xafe.xfb.omid3)))
-let forward = max(forward, vecmax(v(ant) - v(xafe.xfb.amid4)))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom4) - v(xafe.xfb.amid4)))
-let forward = max(forward, vecmax(v(xafe.vout) - v(xafe.xfb.omid4)))
-let forward = max(forward, vecmax(v(xafe.xfb.bottom4) - v(xafe.xfb.omid4)))
+* worst forward bias of a switch's p+ side against its n-well on VDD
+let forward = vecmax(v(xafe.vout) - v(vdd))
+let forward = max(forward, vecmax(v(ant) - v(vdd)))
+let forward = max(forward, vecmax(v(xafe.sp) - v(vdd)))
+let forward = max(forward, vecmax(v(xafe.sn) - v(vdd)))
+let forward = max(forward, vecmax(v(vcm) - v(vdd)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom0) - v(vdd)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom1) - v(vdd)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom2) - v(vdd)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom3) - v(vdd)))
+let forward = max(forward, vecmax(v(xafe.xfb.bottom4) - v(vdd)))
 let well_forward_mv = 1000*forward
 let junction = 0
 foreach device $switches

@@ -7,10 +7,12 @@ XMRN VBN IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.
 XMRC VBNC IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA to the cascode diode
 
 * bias diodes
-XMBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1/8 of a sink
-XMBC VBNC VBNC NSET VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode replica, density of XM5
-XRBN NSET VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6 $ 6.5 kOhm, fold nodes 0.10 V at ss_cold to 0.22 V at ff_hot
-XMPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 20 uA
+* The fold nodes sit at the reference current times XRBN. That current rises from 14 uA at
+* ss_cold to 33 uA at ff_hot together with the sinks' Vdsat, so sinks and cascodes keep margin.
+XMBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1/8 of a sink
+XMBC VBNC VBNC NSET VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode replica, density of XM5
+XRBN NSET VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5 $ 5.4 kOhm, fold nodes 0.09 V at ss_cold to 0.19 V at ff_hot
+XMPC VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 20 uA
 XMBP VBPC VBPC PSET VDD sky130_fd_pr__pfet_01v8_lvt w=5.33 l=0.5 nf=1 ad=1.55 as=1.55 pd=11.24 ps=11.24 $ cascode replica, 20 uA
 XRBP VDD PSET VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ 12.4 kOhm, keeps XM9 out of triode at ff_hot
 
@@ -25,12 +27,12 @@ XM1 FOLDL INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=
 XM2 FOLDR INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * fold sinks
-XM3 FOLDL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=1 nf=1 ad=41.76 as=41.76 pd=288.6 ps=288.6 $ 160 uA, Vdsat 0.15 V at ff_hot under a 0.22 V fold node
-XM4 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=1 nf=1 ad=41.76 as=41.76 pd=288.6 ps=288.6
+XM3 FOLDL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=1 nf=1 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ 160 uA, Vdsat 0.14 V at ff_hot under a 0.19 V fold node
+XM4 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=1 nf=1 ad=55.68 as=55.68 pd=384.6 ps=384.6
 
 * nmos cascodes
-XM5 MIRROR VBNC FOLDL VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 60 uA branch, wide to keep 0.1 V beyond Vdsat at OUT = 0.4 V
-XM6 OUT VBNC FOLDR VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM5 MIRROR VBNC FOLDL VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 60 uA branch, Vdsat 0.12 V at ff_hot for 0.1 V of margin at OUT = 0.4 V
+XM6 OUT VBNC FOLDR VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * pmos cascode mirror
 XM7 TOPL MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ standard Vt gives the lvt cascode room at ff_hot
@@ -39,5 +41,5 @@ XM9 MIRROR VBPC TOPL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=
 XM10 OUT VBPC TOPR VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output compensation
-XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, 57 deg with ZERO closed at ff_hot
+XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, keeps 54 deg with ZERO closed at ff_hot
 .ends

@@ -17,11 +17,9 @@ XI0N trimb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 XI0P trimb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC0_0 OUT bottom0 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035 $ 103.2 fF with the 0.15 um edge growth
 XA0N ANT TRIM0 bottom0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ unit switch, omega Ron Ct near 0.02 cold
-XA0P1 ANT trimb0 amid0 amid0 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XA0P2 amid0 trimb0 bottom0 amid0 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA0P ANT trimb0 bottom0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XO0N OUT trimb0 bottom0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-XO0P1 OUT TRIM0 omid0 omid0 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XO0P2 omid0 TRIM0 bottom0 omid0 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XO0P OUT TRIM0 bottom0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1, 2 units of 103.2 fF
 XI1N trimb1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -29,11 +27,9 @@ XI1P trimb1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XC1_0 OUT bottom1 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XC1_1 OUT bottom1 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XA1N ANT TRIM1 bottom1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 nf=2 ad=0.319 as=0.319 pd=3.36 ps=3.36
-XA1P1 ANT trimb1 amid1 amid1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XA1P2 amid1 trimb1 bottom1 amid1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XA1P ANT trimb1 bottom1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XO1N OUT trimb1 bottom1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 nf=2 ad=0.319 as=0.319 pd=3.36 ps=3.36
-XO1P1 OUT TRIM1 omid1 omid1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XO1P2 omid1 TRIM1 bottom1 omid1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XO1P OUT TRIM1 bottom1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * bit 2, 4 units of 103.2 fF
 XI2N trimb2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -43,11 +39,9 @@ XC2_1 OUT bottom2 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XC2_2 OUT bottom2 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XC2_3 OUT bottom2 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XA2N ANT TRIM2 bottom2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.15 nf=4 ad=0.638 as=0.638 pd=6.72 ps=6.72
-XA2P1 ANT trimb2 amid2 amid2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XA2P2 amid2 trimb2 bottom2 amid2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XA2P ANT trimb2 bottom2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XO2N OUT trimb2 bottom2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.15 nf=4 ad=0.638 as=0.638 pd=6.72 ps=6.72
-XO2P1 OUT TRIM2 omid2 omid2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XO2P2 omid2 TRIM2 bottom2 omid2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XO2P OUT TRIM2 bottom2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 
 * bit 3, 8 units of 103.2 fF
 XI3N trimb3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -61,11 +55,9 @@ XC3_5 OUT bottom3 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XC3_6 OUT bottom3 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XC3_7 OUT bottom3 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XA3N ANT TRIM3 bottom3 VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.15 nf=8 ad=1.276 as=1.276 pd=13.44 ps=13.44
-XA3P1 ANT trimb3 amid3 amid3 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XA3P2 amid3 trimb3 bottom3 amid3 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+XA3P ANT trimb3 bottom3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
 XO3N OUT trimb3 bottom3 VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.15 nf=8 ad=1.276 as=1.276 pd=13.44 ps=13.44
-XO3P1 OUT TRIM3 omid3 omid3 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XO3P2 omid3 TRIM3 bottom3 omid3 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+XO3P OUT TRIM3 bottom3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
 
 * bit 4, 16 units of 103.2 fF
 XI4N trimb4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -87,9 +79,7 @@ XC4_13 OUT bottom4 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XC4_14 OUT bottom4 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XC4_15 OUT bottom4 sky130_fd_pr__cap_mim_m3_1 w=7.035 l=7.035
 XA4N ANT TRIM4 bottom4 VSS sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.15 nf=16 ad=2.552 as=2.552 pd=26.88 ps=26.88
-XA4P1 ANT trimb4 amid4 amid4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-XA4P2 amid4 trimb4 bottom4 amid4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+XA4P ANT trimb4 bottom4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 XO4N OUT trimb4 bottom4 VSS sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.15 nf=16 ad=2.552 as=2.552 pd=26.88 ps=26.88
-XO4P1 OUT TRIM4 omid4 omid4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-XO4P2 omid4 TRIM4 bottom4 omid4 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+XO4P OUT TRIM4 bottom4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 .ends
