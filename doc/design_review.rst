@@ -114,11 +114,13 @@ Second review
      - At power-up with the board capacitor empty, ANT is near 0 V while VOUT rails high, so an
        off switch whose n-well is tied to one signal side is forward-biased.
      - serious
-     - Each switch PMOS is two devices in series with their shared n-well on the midpoint.
-     - ``powerup`` ramps the supply with every node uncharged and prints ``well_forward_mv`` (held
-       below 300 mV, missed at ss_cold with 321 mV and listed) and ``well_current_na``, the largest
-       source or drain junction current of any switch PMOS (1.4 pA at ss_cold, 3.2 nA at ff_hot,
-       held below 100 nA).
+     - Each switch PMOS was split in two with the shared n-well on the midpoint. Since the review
+       of the first cut (case 11 below) every switch PMOS is one device with its n-well on VDD,
+       which no signal node can exceed.
+     - ``powerup`` ramps the supply with every node uncharged and prints ``well_forward_mv``, the
+       largest forward bias of a switch's p+ side against its well (17.8 mV at ss_cold, held below
+       300 mV), and ``well_current_na``, the largest source or drain junction current of any switch
+       PMOS (0.002 nA at ss_cold, 0.09 nA at ff_hot, held below 100 nA).
    * - 3
      - The 100 nF board capacitor charges through Rf, so the channel needs about 10 ms after
        power-up, while the sequencer waits 20 us.
@@ -145,3 +147,109 @@ Second review
      - ``powerup`` starts every node uncharged and prints ``ap_offset_mv`` at every corner;
        every ``channel`` acquisition starts from an operating point where AP and AN are off
        their bias, and ZERO restores them.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from its netlists, its benches and the acquisitions of a clean-clone CI
+run. The figures below come from ``signoff run signoff/saimp.toml`` at tt, ss_cold and ff_hot with
+saimp_driver and saimp_bias extracted and every other block as its schematic, unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - At ff_hot the reading depended on the pulse's amplitude: +1.21% with V0 = 50 mV and -1.41%
+       with 10 mV, and the phase at 1 MHz -76.8 deg and -80.3 deg against -86.4 deg. The
+       subtractor's cascode XM6 was in triode, and floating switch wells rectified the pulse.
+     - serious
+     - Wider subtractor cascodes and sinks with a lower fold voltage, a 0.5 pF MIM at the OTA
+       output, and every switch PMOS in an n-well on VDD (doc/failures.rst gives the steps).
+     - ``linearity`` divides acquisitions at V0 of 50 mV and 10 mV at code 16: 0.128% and
+       0.30 deg at ff_hot, -0.11% and -0.11 deg at tt. At ss_cold it reads -0.40% and 0.56 deg,
+       outside the project's 0.2% and 0.5 deg, and stands in ``signoff/pending``. The phase error
+       after trim at 1 MHz (``phase_error_deg``) is -0.23, 0.51 and 0.06 deg at tt, ss_cold and
+       ff_hot.
+   * - 12
+     - The ADC record ended 10 ns before the next pass's SEL and ZERO edge, whose glitch moved
+       |Z| by 5% to 18% when the window slipped by 15 ns.
+     - serious
+     - The sequencer holds SEL and ZERO for 20 cycles (1 us) after each record. The pin table gives
+       the ADC window and its tolerance.
+     - ``channel`` re-divides with the window 20 ns early and late and prints
+       ``window_shift_pct``: at most 0.017% over the three corners (project row, 0.1%).
+   * - 13
+     - START, TRIM_LOAD and RST_N entered the controller with no synchroniser, and START was
+       level-sensitive.
+     - serious
+     - Two-flop synchronisers with rising-edge detects on START and TRIM_LOAD, and a reset
+       synchroniser that asserts at once and releases on the clock.
+     - ``channel`` places FIRE two cycles later and finds it within 0.33 ns of that time at every
+       corner. The logic bench that asserts START at several clock phases and holds it across an
+       acquisition is not built yet and stands in ``signoff/pending``.
+   * - 14
+     - The subtractor's loop with ZERO closed was not benched (51.0 deg at ff_hot).
+     - serious
+     - ``subtractor_loop`` runs both modes and prints the worse as ``pm_deg``.
+     - 55.6, 58.6 and 54.3 deg at tt, ss_cold and ff_hot (the reset mode is the worse at each),
+       and the crossings table.
+   * - 15
+     - The IP was judged at 1 and 10 MHz only, against a band of 100 kHz to 20 MHz.
+     - serious
+     - ``channel`` prints the error at 0.1, 0.2, 0.5, 2, 5, 15 and 20 MHz and the worst over the
+       band, as the project's rows at 3%. The band is mended in later work.
+     - The error holds within 3% from 1 to 15 MHz at every corner. It misses at 0.1 MHz (-11.8% at
+       ss_cold, +4.4% at ff_hot), 0.2 MHz (-3.9% at ss_cold), 0.5 MHz (-3.2% at ff_hot)
+       and 20 MHz (-3.8% at ss_cold), each listed in ``signoff/pending`` with its cause.
+   * - 16
+     - A bare C0 antenna (plasma frequency 0) raised ZeroDivisionError.
+     - minor
+     - A plasma frequency of 0 is a bare capacitor. A negative or non-finite value, or a C0 of 0,
+       raises ValueError naming the field.
+     - ``tests/test_measure.py`` (a 10 pF bare antenna read within 0.05% from the capacitor
+       records, five bad values) and ``tests/test_channel_bench.py`` (the deck has no L or R).
+   * - —
+     - ``make sim`` could not take another antenna.
+     - minor
+     - ``make sim C0=6p PLASMA_HZ=1.5e6 COLLISION=0.05`` passes the antenna to the bench.
+     - ``tests/test_channel_bench.py`` checks that such an antenna is judged on its own model.
+   * - 17
+     - Trim reads held ZERO low from an operating point with AP at 0.715 V at tt.
+     - minor
+     - Each read holds ZERO high through its operating point and releases it after 2 us.
+     - The channel's log prints AP for each read, 0.497 V to 0.501 V for the open and reference
+       reads at tt (``make sim`` from a clone, see 19).
+   * - 18
+     - ron_select_mismatch could not fail without a mismatch draw, and subtractor_input_bias held
+       ZERO high, so AP equalled VREF by construction.
+     - minor
+     - ron_select_mismatch runs over 10 mismatch samples. ``powerup`` releases ZERO at 16 ms and
+       reads AP 18 us later, where the first FIRE would come.
+     - 0.23% to 3.1% over 10 samples at tt; AP -0.21 mV to -0.60 mV from VREF.
+   * - —
+     - driver_loop, subtractor_loop and startup each wrote out the front end's wiring.
+     - minor
+     - ``benches/frontend.spice`` wires the leaves once; each bench opens its node through the
+       subcircuit's ports.
+     - The three benches at every corner.
+   * - 19
+     - In a checkout whose path has capitals, Icarus found no controller and the acquisition ran
+       with a dead controller.
+     - serious
+     - d_cosim names the ``.vvp`` beside the deck by its file name alone, and the co-simulator's
+       messages fail the run.
+     - ``make sim CORNER=tt`` from a clone at ``/tmp/CapCheck/Saimp_Clone`` ran to the end
+       (-0.084% at 1 MHz); ``tests/test_channel_bench.py`` fails a run on either message.
+   * - —
+     - The deck writer of the channel bench lived in the product package.
+     - minor
+     - It moved to ``benches/channel_decks.py``; ``saimp/`` keeps the divide, open subtraction and
+       trim.
+     - The channel bench and ``tests/test_channel_bench.py``.

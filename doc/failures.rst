@@ -100,3 +100,65 @@ Trim codes at the edge of the range
    The first channel run stored code 29 at ff_hot and 5 at ss_cold, outside the range of 3 to 28
    that leaves room for drift. The fixed Cf grew by one unit (8.12 pF to 8.22 pF), and the stored
    codes are now 4 and 28.
+
+Review of the first cut and the drawn core
+------------------------------------------
+
+These failures were met while the repairs of the first cut's review were made and while the driver
+and bias were drawn. The linearity figures come from ``signoff sim signoff/saimp.toml linearity
+--corner ff_hot`` (V0 of 50 mV against 10 mV, code 16, no trim), with the driver and bias
+extracted and every other block as its schematic. Some of them come from copies of that run's
+netlist with one change each, run through ``benches/channel.py --linearity`` by hand.
+
+Subtractor cascodes in triode at ff_hot
+   The fold nodes sat at the reference current times XRBN, 0.32 V at ff_hot, where the current is
+   33 uA and the cascodes' Vdsat had grown to 0.22 V. XM6 was in triode with OUT at 0.5 V, the OTA's
+   gain at 1 MHz was 30 dB, and the reading moved by 2.6% between the two pulse amplitudes. A
+   resistor-free bias (a triode NMOS under the cascode replica) tracked no better, because the
+   spread of the current, not the resistor, sets the fold voltage. The cascodes were widened from
+   12 um to 48 um, the sinks from 96 um to 192 um and XRBN cut to 5.4 kOhm, and the mirror's lvt
+   PMOS became standard Vt so that its lvt cascode stays out of triode at ff_hot.
+
+Reset loop near its limit
+   With ZERO closed the OTA runs at unity feedback, and the wider cascodes took its phase margin to
+   41 deg at ff_hot (``subtractor_loop``). A 0.5 pF MIM at the OTA output brought it back to 54 deg.
+   The capacitor does not affect the amplitude dependence (the same run without it read 0.40%
+   against 0.39%).
+
+Floating wells rectified the pulse at 125 C
+   With the subtractor mended the reading still moved by 1.2% between amplitudes. VOUT was the
+   first node whose spectrum at 1 MHz depended on the amplitude (-0.54%), while ANT did not. The
+   select's PMOS had their n-wells on the midpoint between two series devices, so the well of an
+   off gate floated, and at 125 C its p+ junctions rectified the pulse. With the select's wells on
+   VDD the reading moved by 0.39%, and with the trim switches' wells on VDD too by 0.13%. Each
+   switch is now one PMOS with its well on VDD, so no junction can be forward-biased at power-up
+   either, and the well_forward row reads 18 mV at ss_cold instead of 321 mV.
+
+Midpoint pull-ups leaked from VDD
+   A first fix pulled the off gates' midpoints to VDD through small PMOS. The off lvt PMOS then
+   had VDD on its source and leaked microamps into SP, SN and ANT at ff_hot, and the reading went
+   wrong by 40%. Wells on VDD with the signal on both sides of the channel keep the off gate at
+   zero Vds.
+
+Pseudo-resistors and reset switches ruled out
+   Copies with the pseudo-resistors replaced by 10 TOhm resistors, or with the reset switches
+   removed, moved the amplitude dependence by less than 0.01%, so neither was changed.
+
+Layout: drains split from their trunks
+   In the first driver layout the met2 straps of XMNA and XMNX stopped short of their met3 trunks,
+   and LVS found nets a and x split. ``connect()`` now extends every strap to its trunk.
+
+Layout: implant and via spacing
+   Separate implant shapes on each strip of a row left slivers that failed psdm.1, nsdm.1 and
+   lvtn.2 in the kit's KLayout deck. Each row now has one implant and one lvtn shape. Two tail straps
+   at overlapping heights each put via2 cuts on the tail trunk, which failed via2.1a and via2.2,
+   and the trunk now places cuts once per height. In the bias, a pgate riser from the PMOS mirror and
+   one from the NMOS row landed 0.255 um apart (via.2), and the mirror moved 0.5 um.
+
+Layout: Magic's contact rule at tap-ring corners
+   Side contacts of a tap ring were too close to its corner contacts for Magic's mcon.2, while
+   KLayout's deck passed them. The side contacts now start 0.15 um further in.
+
+Bench runs emptying each other's folders
+   Two ``signoff sim`` runs of one bench at different corners share their run folder, and the
+   second emptied the first's. Parallel runs now each take their own ``--out`` folder.
