@@ -59,7 +59,7 @@ def main():
     bottom.set_ylabel("|Z| (Ohm)")
     bottom.legend(loc="lower left")
     bottom.grid(True, which="both", alpha=0.3)
-    figure.suptitle(f"saimp channel at {args.corner}, schematic")
+    figure.suptitle(f"saimp channel at {args.corner}, driver and bias extracted, rest schematic")
     figure.tight_layout()
     target = ROOT / f"doc/channel_{args.corner}.png"
     figure.savefig(target, dpi=80)

@@ -76,7 +76,8 @@ with the start-up devices apart. `make layout-plots` draws both pictures (`doc/p
 
 ![Channel at tt](doc/channel_tt.png)
 
-The plot above comes from `make sim CORNER=tt` on the first cut's schematics, drawn by `make plots`
+The plot above comes from `make sim CORNER=tt` with the driver and bias extracted and the other
+blocks as schematics, drawn by `make plots`
 (`doc/plot_channel.py`). It shows both records at OUT after their baselines are removed, and |Z| of
 the antenna (the board capacitor taken out) before the open admittance is subtracted, so the 3 pF
 of pad and inputs at ANT pull the channel's curve below the model above the resonance.
