@@ -171,7 +171,8 @@ another run.
        subtractor's cascode XM6 was in triode, and floating switch wells rectified the pulse.
      - serious
      - Wider subtractor cascodes and sinks with a lower fold voltage, a 0.5 pF MIM at the OTA
-       output, and every switch PMOS in an n-well on VDD (doc/failures.rst gives the steps).
+       output, and every switch PMOS in an n-well on VDD. The section "Review of the first cut
+       and the drawn core" of Design failures gives the steps.
      - ``linearity`` divides acquisitions at V0 of 50 mV and 10 mV at code 16: 0.128% and
        0.30 deg at ff_hot, -0.11% and -0.11 deg at tt. At ss_cold it reads -0.40% and 0.56 deg,
        outside the project's 0.2% and 0.5 deg, and stands in ``signoff/pending``. The phase error
