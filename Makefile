@@ -85,17 +85,17 @@ CROSSINGS_CHANNEL_SIM := $(SIGNOFF) sim $(CROSSINGS) channel -j $(RUN_JOBS) --ou
 
 # Each run keeps its console log and exit status beside its folder, and the table is written
 # even when a run fails, so a failed corner reads "failed" in the document.
-corners: build/.packages
+corners: build/.packages layout
 	$(PYTHON) doc/tables.py state build/corners --command "$(CORNERS_SIM)"
 	{ $(CORNERS_SIM); echo $$? > build/corners/status; } 2>&1 | tee build/corners/sim.log
 	$(PYTHON) doc/tables.py corners build/corners doc/corners.rst
 
-mc: build/.packages
+mc: build/.packages layout
 	$(PYTHON) doc/tables.py state build/mc --command "$(MC_SIM)"
 	{ $(MC_SIM); echo $$? > build/mc/status; } 2>&1 | tee build/mc/sim.log
 	$(PYTHON) doc/tables.py mismatch build/mc doc/mismatch.rst
 
-crossings: build/.packages
+crossings: build/.packages layout
 	$(SIGNOFF) validate $(CROSSINGS)
 	$(PYTHON) doc/tables.py same-entries $(CROSSINGS) signoff/saimp.toml
 	$(PYTHON) doc/tables.py state build/crossings/short --command "$(CROSSINGS_SHORT_SIM)"
