@@ -162,3 +162,10 @@ Layout: Magic's contact rule at tap-ring corners
 Bench runs emptying each other's folders
    Two ``signoff sim`` runs of one bench at different corners share their run folder, and the
    second emptied the first's. Parallel runs now each take their own ``--out`` folder.
+
+Amplitude dependence left at ss_cold (open)
+   After the fixes above the reading moves by -0.40% and 0.56 deg between the two amplitudes at
+   ss_cold (``linearity``), against 0.13% and 0.30 deg at ff_hot. The spectra of OUT against the
+   subtractor output differ by 1.0 to 1.6 deg between the amplitudes in both passes. A copy of the
+   netlist with 1.5 times the buffer's current read -0.32% and 0.91 deg, so the buffer's current
+   alone is not the cause. The case stands in the pending list.
