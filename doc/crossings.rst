@@ -18,7 +18,7 @@ Each case sets process, supply, temperature and the resistor and capacitor corne
 channel is trimmed at 27 C and 1.8 V on the case's process and passives, and then read at the case.
 The cells saimp_bias and saimp_driver had a layout key in the configuration at the time of the run
 and were simulated extracted, with every other cell from its schematic. The run's table still marks
-every row as schematic.
+every row as schematic, because each bench also holds cells that are not drawn yet.
 
 ===============  ===============  ===============  =====================  ====================  ==============  ================  ===============  ============  ========  ===========  =========  ============
 Case             Driver UGF       Driver PM        Subtractor PM, record  Subtractor PM, reset  Start-up, 1 us  Start-up, 100 us  Select Ron       Trim wRC      Power     \|Z\| error  Trim code  Phase error
@@ -55,11 +55,13 @@ the short benches and then the channel, and writes this file with ``doc/tables.p
 subtractor's cascodes and sinks, put the trim switches' wells on VDD, so the reading no longer
 depends on the pulse's amplitude at ff_hot), with uncommitted changes in signoff/pending (1 file
 changed, 1 insertion(+), 6 deletions(-)). Untracked files then were crossings/saimp_crossings.toml.
-The sources have changed since the run started (now at commit 6659f91, with no uncommitted changes).
+The sources have changed since the run started (now at commit 0952801, with no uncommitted changes).
 signoff copied the cell netlists when the run started, so the figures are those of the circuits
 named above, and a new run may differ.
 
 ``signoff sim crossings/saimp_crossings.toml channel -j 3 --out build/crossings/channel/run`` was
 started at 2026-12-25 14:55 UTC on commit ef0d7a4 (Check the klayout module, magic and netgen in
 CI), with no uncommitted changes to cells, benches, saimp, rtl, signoff or crossings. Untracked
-files then were crossings/saimp_crossings.toml.
+files then were crossings/saimp_crossings.toml. The sources have changed since the run started (now
+at commit 0952801, with no uncommitted changes). signoff copied the cell netlists when the run
+started, so the figures are those of the circuits named above, and a new run may differ.

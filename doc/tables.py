@@ -302,7 +302,8 @@ def netlist_sentence(runs):
     if drawn:
         extracted = sorted({entry["row"] for run in runs for entry in run.values if entry["netlist"] == "extracted"})
         rows = (f"The run's table marks {joined(extracted)} as extracted, and every other row as schematic."
-                if extracted else "The run's table still marks every row as schematic.")
+                if extracted else "The run's table still marks every row as schematic, because each bench "
+                "also holds cells that are not drawn yet.")
         return (f"The cells {joined(drawn)} had a layout key in the configuration at the time of the run "
                 f"and were simulated extracted, with every other cell from its schematic. {rows}")
     if kinds and kinds != ["schematic"]:
