@@ -84,7 +84,8 @@ of pad and inputs at ANT pull the channel's curve below the model above the reso
 
 The run ends `SIGNOFF OPEN`: the model bench, the controller's self-checking bench, reset test and
 flow, and the macro top are not built yet, and each stands in `signoff/pending` with its reason.
-CI_TIME_SENTENCE
+The whole `signoff run signoff/saimp.toml` took 44 min of wall time with five cores free (the
+other three busy with the mismatch run), most of it in the 23 channel runs of about 8 minutes each.
 
 ## Running it
 
