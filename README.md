@@ -84,9 +84,9 @@ of pad and inputs at ANT pull the channel's curve below the model above the reso
 
 The run ends `SIGNOFF OPEN`: the model bench, the controller's self-checking bench, reset test and
 flow, and the macro top are not built yet, and each stands in `signoff/pending` with its reason.
-`bash .ci/run` on a clean clone with an empty HOME was green and took 52 min of wall time
-(`make test` 3,107 s) on 8 cores, while a 30-sample mismatch run held six of them. Most of it is
-the 23 channel runs of about 8 minutes each. The figures above are those of that run.
+`bash .ci/run` on a clean clone with an empty HOME was green and took 25 min of wall time on 8
+otherwise idle cores. Most of it is the 23 channel runs of a few minutes each. The figures above
+are those of that run.
 
 ## Running it
 
