@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed against the specification before any circuit was drawn, and again later
 from a second reading of the plan and the specification. Each finding below gives the case that
-fails, its severity, the fix and the bench, figure or test that now shows it. The figures are from
-``signoff run signoff/saimp.toml`` on the schematics, with the corners of the specification (tt,
-ss_cold and ff_hot).
+fails, its severity, the fix and the bench, figure or test that now shows it. In the first two tables
+the figures are from the first cut's ``signoff run signoff/saimp.toml`` on the schematics, with
+the corners of the specification (tt, ss_cold and ff_hot), except where a row names a later run.
+The third table names its own run, with the driver and bias extracted.
 
 First review
 ------------
