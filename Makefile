@@ -30,7 +30,7 @@ trim: build/.packages layout
 	SAIMP_TRIM_ONLY=1 $(ANTENNA) $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0
 
 # unit tests, then every configuration whole
-test: unit layout signoff
+test: unit layout flow signoff
 
 unit: build/.packages
 	$(PYTHON) -m pytest -v tests
@@ -103,3 +103,48 @@ crossings: build/.packages layout
 	$(PYTHON) doc/tables.py state build/crossings/channel --command "$(CROSSINGS_CHANNEL_SIM)"
 	{ $(CROSSINGS_CHANNEL_SIM); echo $$? > build/crossings/channel/status; } 2>&1 | tee build/crossings/channel/sim.log
 	$(PYTHON) doc/tables.py crossings build/crossings doc/crossings.rst
+
+# Logic
+.PHONY: flow logic top
+
+# controller through the kit's OpenROAD flow into build/flow, then its SPICE netlist for the top
+flow:
+	bash flow/run.sh
+	$(PYTHON) top/ctrl_spice.py
+
+# the controller's benches by hand, outside signoff
+logic: flow
+	$(PYTHON) benches/logic_bench.py
+	$(PYTHON) benches/logic_reset.py
+	$(PYTHON) benches/logic_flow.py
+
+# macro top: reset and idle in ngspice at tt
+top: flow
+	$(PYTHON) top/check_top.py
+
+# Model
+# Fit and check of the behavioural model at one corner. MODEL_CONFIG names the configuration
+# that carries the model_fit and model benches.
+.PHONY: model-fit model-check
+
+MODEL_CONFIG ?= signoff/saimp.toml
+
+model-fit: build/.packages layout
+	$(SIGNOFF) sim $(MODEL_CONFIG) model_fit --corner $(CORNER) --samples 0 --out build/model/run_$(CORNER)
+	cp $$(find build/model/run_$(CORNER) -path '*model_fit*' -name params.txt | head -n 1) build/model/$(CORNER).params
+
+model-check: build/.packages layout
+	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner $(CORNER) --samples 0 --out build/model/check_$(CORNER)
+
+# Sweep and datasheet
+.PHONY: sweep datasheet
+
+SWEEP_CONFIG ?= signoff/saimp.toml
+
+# model sweeps outside CI, at most two simulations at a time
+sweep: build/.packages layout
+	$(PYTHON) doc/sweep.py --config $(SWEEP_CONFIG)
+
+# datasheet from the last signoff run and the sweep's records
+datasheet: build/.packages
+	$(PYTHON) doc/datasheet.py

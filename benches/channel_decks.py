@@ -234,7 +234,7 @@ def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0):
     """One two-pass acquisition with the controller acting, at the corner's supply and temperature."""
     vvp = conditions.folder / "saimp_ctrl.vvp"
     if not vvp.exists():
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/saimp_ctrl.sv")],
+        done = subprocess.run(["iverilog", "-g2012", "-P", "saimp_ctrl.STARTUP_CYCLES=2", "-o", str(vvp), str(ROOT / "rtl/saimp_ctrl.sv")],
                               capture_output=True, text=True)
         if done.returncode != 0:
             raise ChannelError(f"iverilog failed: {done.stderr}")

@@ -33,8 +33,22 @@ VF16 f16 vset dc 0 ac 1
 VA16 a16 vset 0
 XF16 f16 a16 0 0 0 0 vdd vdd 0 saimp_feedback
 
+* select alone, ANT driven, in each pass
+XSCA vset anta vset 0 spca snca vdd 0 saimp_select
+VCA anta vset dc 0 ac 1
+XSCB vset antb vset vdd spcb sncb vdd 0 saimp_select
+VCB antb vset dc 0 ac 1
+
+* feedback at code 0 with 10 mV across each OUT-side switch, from its bottom plate
+XFO vset vset 0 0 0 0 0 vdd 0 saimp_feedback
+VO0 xfo.bottom0 vset 0.01
+VO1 xfo.bottom1 vset 0.01
+VO2 xfo.bottom2 vset 0.01
+VO3 xfo.bottom3 vset 0.01
+VO4 xfo.bottom4 vset 0.01
+
 .control
-save i(VAP) i(VAN) i(VBP) i(VBN) i(VA0) i(VA1) i(VA2) i(VA4) i(VA8) i(VA16)
+save i(VCA) i(VCB) i(VAP) i(VAN) i(VBP) i(VBN) i(VO0) i(VO1) i(VO2) i(VO3) i(VO4) i(VA0) i(VA1) i(VA2) i(VA4) i(VA8) i(VA16)
 
 * sweep the select over VCM +-0.15 V
 echo "switches: select gates over VCM +-0.15 V"
@@ -66,6 +80,17 @@ end
 let mismatch_a = vecmax(abs(rap - ran)/min(rap, ran))
 let mismatch_b = vecmax(abs(rbp - rbn)/min(rbp, rbn))
 echo "switches: select Ron from $&rbest to $&rworst Ohm"
+
+* OUT-side trim switches, as one unit's resistance
+let rout = vector(5)
+let rout[0] = vecmax(-0.01/i(VO0))
+let rout[1] = vecmax(-0.01/i(VO1)*2)
+let rout[2] = vecmax(-0.01/i(VO2)*4)
+let rout[3] = vecmax(-0.01/i(VO3)*8)
+let rout[4] = vecmax(-0.01/i(VO4)*16)
+let rout_unit = vecmax(rout)
+echo "switches: OUT-side trim switches up to $&rout_unit Ohm per unit"
+set ron_trim_out = "$&rout_unit"
 
 let mismatch = mismatch_a
 if mismatch_b > mismatch
@@ -121,10 +146,36 @@ foreach offset -0.15 -0.125 -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1 0.12
   end
 end
 echo "switches: trim unit from $ct_low to $ct_high F"
+let wrc_out = 2*pi*1e6*$ron_trim_out*$ct_high
+echo "switches: OUT-side omega Ron Ct up to $&wrc_out"
+set wrc_out = "$&wrc_out"
+
+* select capacitance at ANT here and at 27 C and 1.8 V
+* The reference read resets the circuit, so it comes after every other analysis.
+alter VOFF dc = 0
+ac lin 1 1e6 1e6
+let ca_here = imag(-i(VCA))/(2*pi*1e6)
+let cb_here = imag(-i(VCB))/(2*pi*1e6)
+set ca_here = "$&ca_here"
+set cb_here = "$&cb_here"
+alterparam vdd=1.8
+reset
+option temp=27
+ac lin 1 1e6 1e6
+let ca_drift = ($ca_here - imag(-i(VCA))/(2*pi*1e6))*1e15
+let cb_drift = ($cb_here - imag(-i(VCB))/(2*pi*1e6))*1e15
+echo "switches: select at ANT $ca_here F in pass A, $cb_here F in pass B; change from 27 C and 1.8 V $&ca_drift and $&cb_drift fF"
+let drift = ca_drift
+if abs(cb_drift) > abs(ca_drift)
+  let drift = cb_drift
+end
 
 echo "ron_select_ohm = $ron_select"
 echo "ron_select_mismatch_pct = $mismatch_select"
 echo "ron_trim_ohm = $ron_trim"
 echo "trim_wrc = $wrc_trim"
+echo "ron_trim_out_ohm = $ron_trim_out"
+echo "trim_out_wrc = $wrc_out"
+echo "select_ant_drift_ff = $&drift"
 .endc
 .end

@@ -169,3 +169,66 @@ Amplitude dependence left at ss_cold (open)
    subtractor output differ by 1.0 to 1.6 deg between the amplitudes in both passes. A copy of the
    netlist with 1.5 times the buffer's current read -0.32% and 0.91 deg, so the buffer's current
    alone is not the cause. The case stands in the pending list.
+
+Model, controller and macro top
+-------------------------------
+
+These failures were met while the behavioural model, the controller's benches and flow, and the
+macro top were built. The model figures come from ``signoff sim signoff/saimp.toml model`` at the
+named corner, with the driver and bias extracted and every other block as its schematic.
+
+Model: one step of 1.5 ns
+   The first testbench's step loop advanced the model 1.5 ns at a time while the model took each
+   step as 1 ns, so its records ran slow against the controller. The loop now gives exactly one
+   rising edge of the step input every 1 ns.
+
+Model: FIRE read 0.75 ns early
+   The testbench recorded the controller's outputs just after the clock edge, so FIRE seemed to
+   rise before the model step that saw it. The levels are now sampled at the model's step, and
+   FIRE lands 0.25 ns from its designed time.
+
+Model: subtractor gain missed by a one-pole fit
+   A single pole left the subtractor's gain at 1 MHz 0.4% to 0.7% from the transistors, because
+   the folded cascode has excess phase near 100 MHz. Two poles came out complex. One pole and a
+   right-half-plane zero fit every path within 0.15%.
+
+Model: large-signal difference at ss_cold
+   The model agrees with the transistors' small-signal reads within 0.03% at every corner, but
+   the pulse acquisition at ss_cold differs by +0.74%, against +0.25% at tt and -0.18% at ff_hot.
+   The transistors' antenna voltage peaks 0.4 mV higher on its positive side than the model's.
+   The same run with V0 of 10 mV reads +0.11%, so the rest is the amplitude dependence of
+   stretch:amplitude_gain, which a linear model cannot follow. It meets the 1% limit and misses the
+   0.3% goal, and stands in the pending list.
+
+Model: names the tools read otherwise
+   ngspice read ``wrdata name_sel$pass.txt`` as a variable named ``pass.txt``, and Verilator
+   reserves ``table``. The decks now write ``{$pass}`` and the parameter array is ``fitted``.
+
+Controller: reset never reached the flops in Verilator
+   Verilator starts every flop at 0, so the reset synchroniser's output never fell and no other
+   flop was reset. The bench now builds with ``--x-initial unique`` and runs with
+   ``+verilator+rand+reset+1``, so every flop starts at 1 and the reset must clear it.
+
+Controller: Icarus cannot read the model
+   Icarus 13 stops at the model's ``'{default: ...}`` assignments and its string-keyed array. The
+   routed netlist's run therefore checks every sequence without the model, and the |Z| check runs
+   on the RTL in Verilator.
+
+Controller: parameters of an inner instance
+   ``iverilog -P`` sets a parameter of a top-level module only. The channel compiles the controller
+   as its own top, so its shortened start-up wait works there, and each testbench sets it on the
+   instance.
+
+Flow: 72 hold buffers
+   A hold uncertainty of 0.25 ns and a hold margin of 0.2 ns made the flow insert 72 delay cells.
+   With 0.1 ns of each none are needed, and hold slack at the fast corner is 0.110 ns.
+
+Macro top: 2.3 GB for one check
+   The top's first ngspice check saved every node of the AFE and the routed controller. It now
+   saves the checked nodes alone.
+
+Switches bench: select capacitance read off its bias
+   The first read of the select's capacitance at ANT came after the trim loop had left the sweep
+   source at +0.15 V, and ``option temp`` given before ``reset`` was lost, so the reference read ran
+   at the corner's temperature. The source is now set back to 0 and the temperature given after
+   ``reset``. The log's "Doing analysis at TEMP = 27" line shows the reference read.

@@ -2,11 +2,12 @@
 `timescale 1ns / 1ps
 
 module saimp_ctrl #(
-  parameter int unsigned WAIT_CYCLES   = 400,  // 20 us at 20 MHz
-  parameter int unsigned RECORD_CYCLES = 400,  // 20 us at 20 MHz
-  parameter int unsigned GUARD_CYCLES  = 20,   // 1 us at 20 MHz
-  parameter int unsigned ZERO_CYCLES   = 40,   // 2 us at 20 MHz
-  parameter logic [4:0]  TRIM_RESET    = 5'd16
+  parameter int unsigned WAIT_CYCLES    = 400,     // 20 us at 20 MHz
+  parameter int unsigned RECORD_CYCLES  = 400,     // 20 us at 20 MHz
+  parameter int unsigned GUARD_CYCLES   = 20,      // 1 us at 20 MHz
+  parameter int unsigned ZERO_CYCLES    = 40,      // 2 us at 20 MHz
+  parameter int unsigned STARTUP_CYCLES = 300000,  // 15 ms at 20 MHz
+  parameter logic [4:0]  TRIM_RESET     = 5'd16
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -22,7 +23,8 @@ module saimp_ctrl #(
 
   typedef enum logic [1:0] {IDLE, SETTLE, RECORD, GUARD} state_t;
 
-  localparam int unsigned COUNT_BITS = $clog2(WAIT_CYCLES + RECORD_CYCLES + GUARD_CYCLES + 1);
+  localparam int unsigned COUNT_BITS   = $clog2(WAIT_CYCLES + RECORD_CYCLES + GUARD_CYCLES + 1);
+  localparam int unsigned STARTUP_BITS = $clog2(STARTUP_CYCLES + 2);
 
   state_t                state;
   logic                  pass_b;
@@ -70,6 +72,18 @@ module saimp_ctrl #(
       trim <= trim_in;
   end
 
+  // start-up wait after reset
+  // BUSY stays high until the 100 nF board capacitor has charged to VCM through Rf, because
+  // an acquisition before then ends normally with a meaningless result.
+  logic [STARTUP_BITS-1:0] startup_count;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      startup_count <= STARTUP_BITS'(STARTUP_CYCLES);
+    else if (startup_count != '0)
+      startup_count <= startup_count - 1'b1;
+  end
+
   // two-pass sequencer
   // ZERO holds the subtractor's inputs at their bias whenever no record is running, because
   // its pseudo-resistors alone take minutes to restore them after power-up.
@@ -80,13 +94,16 @@ module saimp_ctrl #(
       count  <= '0;
       sel    <= 1'b1;
       fire   <= 1'b0;
-      busy   <= 1'b0;
+      busy   <= STARTUP_CYCLES != 0;
       zero   <= 1'b1;
     end else begin
       fire <= 1'b0;
       case (state)
         IDLE: begin
-          if (start_rise) begin
+          if (busy) begin
+            if (startup_count == STARTUP_BITS'(1))
+              busy <= 1'b0;
+          end else if (start_rise) begin
             state  <= SETTLE;
             pass_b <= 1'b0;
             count  <= '0;

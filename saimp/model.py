@@ -1,0 +1,228 @@
+"""saimp_afe behavioural model: parameters, build and reads"""
+
+import math
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+from saimp import measure, trim as trim_search
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "model/saimp_model_tb.sv", ROOT / "model/saimp_afe_model.sv", ROOT / "rtl/saimp_ctrl.sv"]
+TOP = "saimp_model_tb"
+
+# bench timing and levels, equal to the transistor channel's
+CLOCK_PERIOD = 50e-9
+CLOCK_DELAY = 25e-9
+RESET_RELEASE = 0.4e-6
+TRIM_LOAD_AT = 0.8e-6
+START_AT = 1.2e-6
+SYNC_CYCLES = 2
+WAIT_CYCLES = 400
+RECORD_CYCLES = 400
+GUARD_CYCLES = 20
+EDGE = 0.5e-9
+PULSE_DELAY = 300e-9
+PULSE_TAU = 20e-9
+PULSE_V0 = 50e-3
+SINE_AMPLITUDE = 50e-3
+SINE_SETTLE = 12e-6
+SINE_PERIODS = 8
+SINE_ZERO_RELEASE = 2e-6
+BOARD_CAP = 100e-9
+REFERENCE_CAP = 10e-12
+LOADS = {"open": 0, "ref": 1, "antenna": 2}
+COLUMNS = ["time", "out", "fire", "sel", "zero", "busy", "vout", "ant"]
+LOGIC_COLUMNS = ("fire", "sel", "zero", "busy")
+
+
+class ModelError(RuntimeError):
+    """A model build or run that failed."""
+
+
+def read_parameters(path):
+    """Name and value of every line; '*' and '#' start comments."""
+    params = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith(("*", "#")):
+            continue
+        if len(words) != 2:
+            raise ValueError(f"{path}:{number}: expected a name and a value, found {line.strip()!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number: {words[1]!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {words[0]} is not finite")
+        if words[0] in params:
+            raise ValueError(f"{path}:{number}: {words[0]} is given twice")
+        params[words[0]] = value
+    return params
+
+
+def write_parameters(path, params, header_lines):
+    lines = [f"* {line}" for line in header_lines]
+    for name, value in params.items():
+        if not re.fullmatch(r"[A-Za-z_]\w*", name) or not math.isfinite(value):
+            raise ValueError(f"parameter {name} = {value} can't be written")
+        lines.append(f"{name} {value:.10g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def controller_has_startup():
+    return re.search(r"\bSTARTUP_CYCLES\b", (ROOT / "rtl/saimp_ctrl.sv").read_text()) is not None
+
+
+def build(folder):
+    """Verilator binary of the testbench, the model and the controller, once for each folder."""
+    folder = pathlib.Path(folder).resolve()
+    binary = folder / "obj" / f"V{TOP}"
+    if binary.exists() and all(binary.stat().st_mtime > source.stat().st_mtime for source in SOURCES):
+        return binary
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "--top-module", TOP, "-Mdir", str(folder / "obj"),
+               "--build-jobs", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
+    if controller_has_startup():
+        command.append("-DCTRL_HAS_STARTUP")
+    command += [str(source) for source in SOURCES]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "verilator.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not binary.exists():
+        tail = "\n".join((done.stdout + done.stderr).splitlines()[-15:])
+        raise ModelError(f"verilator failed (exit {done.returncode}):\n{tail}")
+    return binary
+
+
+def fire_times():
+    """FIRE edges that the sequencer is designed to give, from the clock edge that first samples START."""
+    first = math.ceil((START_AT - CLOCK_DELAY) / CLOCK_PERIOD)
+    sample = CLOCK_DELAY + first * CLOCK_PERIOD + EDGE / 2
+    fire_a = sample + (SYNC_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
+    fire_b = fire_a + (RECORD_CYCLES + GUARD_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
+    return fire_a, fire_b
+
+
+def load_arguments(load, antenna):
+    if load not in LOADS:
+        raise ModelError(f"unknown load {load}")
+    arguments = [f"+load={LOADS[load]}"]
+    if load == "antenna":
+        inductance = 0.0 if antenna.bare else antenna.inductance
+        resistance = 0.0 if antenna.bare else antenna.resistance
+        arguments += [f"+c0={antenna.c0:.10e}", f"+inductance={inductance:.10e}", f"+resistance={resistance:.10e}"]
+    return arguments
+
+
+def run(binary, params_path, record, arguments):
+    """One run of the testbench; returns its record as numpy columns."""
+    record = pathlib.Path(record).resolve()
+    command = [str(binary), f"+params={pathlib.Path(params_path).resolve()}", f"+record={record}",
+               f"+clock_period_ns={CLOCK_PERIOD * 1e9:g}", f"+clock_delay_ns={CLOCK_DELAY * 1e9:g}",
+               f"+reset_ns={RESET_RELEASE * 1e9:g}", f"+trim_load_ns={TRIM_LOAD_AT * 1e9:g}",
+               f"+start_ns={START_AT * 1e9:g}", f"+pulse_delay_ns={PULSE_DELAY * 1e9:g}",
+               f"+tau_ns={PULSE_TAU * 1e9:g}", f"+zero_release_ns={SINE_ZERO_RELEASE * 1e9:g}", *arguments]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=record.parent)
+    record.with_suffix(".log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).splitlines()[-10:])
+        raise ModelError(f"model run {record.name} failed (exit {done.returncode}):\n{tail}")
+    params = read_parameters(params_path)
+    if "vdd" not in params:
+        raise ModelError(f"{params_path} gives no vdd, which scales the logic columns")
+    return read_record(record, params["vdd"])
+
+
+def read_record(path, vdd=1.8):
+    """The testbench's record, with the logic columns in volts."""
+    try:
+        data = np.loadtxt(path, comments="#")
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or data.shape[0] < 100:
+        raise ModelError(f"{path}: shape {data.shape}, expected {len(COLUMNS)} columns")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: non-finite values")
+    columns = {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    for name in LOGIC_COLUMNS:
+        columns[name] = columns[name] * vdd
+    measure.check_record(columns["time"], columns["out"], str(path))
+    return columns
+
+
+def sine_read(binary, params_path, load, code, antenna, folder, freq=1e6):
+    """Admittance read at one tone with the select held in each pass."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = (SINE_SETTLE + SINE_PERIODS / freq) * 1e9
+    results = {}
+    for sel in (0, 1):
+        record = folder / f"model_read_{load}_{code:02d}_sel{sel}.txt"
+        columns = run(binary, params_path, record,
+                      ["+mode=sine", f"+sel={sel}", f"+code={code}", f"+freq={freq:.10e}",
+                       f"+amplitude={SINE_AMPLITUDE:.10e}", f"+stop_ns={stop:.6f}",
+                       *load_arguments(load, antenna)])
+        results[sel] = measure.tone(columns["time"], columns["out"], freq, SINE_SETTLE, SINE_PERIODS)
+    z = measure.zf_nominal(freq) * results[1] / results[0]
+    return complex(1.0 / z)
+
+
+def reference_admittance(freq=1e6):
+    w = 2 * math.pi * freq
+    return 1.0 / (1.0 / (1j * w * BOARD_CAP) + 1.0 / (1j * w * REFERENCE_CAP))
+
+
+def trim(binary, params_path, antenna, folder):
+    """Production trim in the model, by the same search as the chip's."""
+    done = {}
+
+    def read(load, code):
+        if (load, code) not in done:
+            done[load, code] = sine_read(binary, params_path, load, code, antenna, folder)
+        return done[load, code]
+
+    return trim_search.search(read, reference_admittance())
+
+
+def acquisition(binary, params_path, code, antenna, folder, v0=PULSE_V0):
+    """One two-pass acquisition with the controller acting."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = (fire_times()[1] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6) * 1e9
+    return run(binary, params_path, folder / f"model_acq_{code:02d}.txt",
+               ["+mode=acquisition", f"+code={code}", f"+v0={v0:.10e}", f"+stop_ns={stop:.3f}",
+                *load_arguments("antenna", antenna)])
+
+
+def fire_edges(columns):
+    """Rising FIRE edges in a record, by linear interpolation at half swing."""
+    time, fire = columns["time"], columns["fire"]
+    level = 0.5 * (np.max(fire) + np.min(fire))
+    above = fire > level
+    edges = []
+    for index in np.nonzero(above[1:] & ~above[:-1])[0]:
+        t0, t1, v0, v1 = time[index], time[index + 1], fire[index], fire[index + 1]
+        edges.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    if len(edges) != 2:
+        raise ModelError(f"FIRE rose {len(edges)} times in the record, expected 2")
+    return tuple(edges)
+
+
+def impedance(columns, y_open, freqs, fire=None):
+    """Antenna impedance at each frequency from an acquisition record.
+
+    The divide, the open subtraction (its susceptance scaled with frequency) and the removal of the
+    board capacitor are those of the channel bench. FIRE's edges are taken from the record unless given.
+    """
+    fire_a, fire_b = fire if fire is not None else fire_edges(columns)
+    out = (columns["time"], columns["out"])
+    freq, z = measure.divide(out, out, fire_a, fire_b)
+    result = []
+    for target in np.atleast_1d(np.asarray(freqs, dtype=float)):
+        z_read = measure.at_frequency(freq, z, target)
+        y_scaled = complex(y_open.real, y_open.imag * target / 1e6)
+        z_board = 1.0 / (2j * np.pi * target * BOARD_CAP)
+        result.append(measure.subtract_open(z_read, y_scaled) - z_board)
+    return np.array(result)
