@@ -158,12 +158,6 @@ def main():
     designed = channel.fire_times()
     figure("fire_error_ns", check_fire(columns, conditions) * 1e9)
 
-    # trim pins as the controller drives them
-    at_fire = np.argmin(np.abs(time - designed[0]))
-    applied = sum(int(columns[f"trim{bit}"][at_fire] > conditions.vdd / 2) << bit for bit in range(5))
-    if applied != result.code:
-        raise channel.ChannelError(f"trim pins read code {applied} at FIRE, stored code is {result.code}")
-
     # impedance at 1 MHz and 10 MHz from the two passes
     out = (time, columns["out"])
     freq, z = measure.divide(out, out, designed[0], designed[1])

@@ -10,33 +10,18 @@ import subprocess
 import numpy as np
 
 from saimp import measure, trim
+from saimp.acquisition import (  # noqa: F401
+    BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
+    REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_SETTLE, SINE_ZERO_RELEASE, START_AT,
+    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, fire_times)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PARENTS = ["cells/saimp_subtractor.spice", "cells/saimp_afe.spice"]
 
-CLOCK_PERIOD = 50e-9
-CLOCK_DELAY = 25e-9
-EDGE = 0.5e-9
-SYNC_CYCLES = 2
-WAIT_CYCLES = 400
-RECORD_CYCLES = 400
-GUARD_CYCLES = 20
-START_AT = 1.2e-6
-TRIM_LOAD_AT = 0.8e-6
-RESET_RELEASE = 0.4e-6
-PULSE_DELAY = 300e-9
-PULSE_TAU = 20e-9
-PULSE_V0 = 50e-3
 FIRE_TOLERANCE = 1e-9
 WINDOW_SHIFT = 20e-9
-SINE_AMPLITUDE = 50e-3
-SINE_SETTLE = 12e-6
-SINE_PERIODS = 8
-SINE_ZERO_RELEASE = 2e-6
 PAD_CAP = 2e-12
-BOARD_CAP = 100e-9
-REFERENCE_CAP = 10e-12
 ADC_CAP = 5e-12
 
 # digital pins driven through kit buffers, in instance order
@@ -209,15 +194,6 @@ def pulse(t, centre, v0=PULSE_V0):
     return -v0 * u * np.exp(-(u * u - 1) / 2)
 
 
-def fire_times():
-    """FIRE edges that the sequencer is designed to give, from the clock edge that first samples START."""
-    first = math.ceil((START_AT - CLOCK_DELAY) / CLOCK_PERIOD)
-    sample = CLOCK_DELAY + first * CLOCK_PERIOD + EDGE / 2
-    fire_a = sample + (SYNC_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
-    fire_b = fire_a + (RECORD_CYCLES + GUARD_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
-    return fire_a, fire_b
-
-
 def stimulus(v0=PULSE_V0):
     """PWL points of both pulses, 1 ns apart across each pulse."""
     points = [(0.0, 0.0)]
@@ -276,7 +252,14 @@ def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0):
     deck.write_text(f"saimp channel acquisition {tag}\n" + "\n".join(lines) + "\n")
     log = run(deck, conditions.folder / f"{tag}.log")
     check_temperature(log, conditions.temp, deck.name)
-    return read_columns(conditions.folder / f"{tag}.txt", ["out", "fire", "sel", "zero", "busy", *TRIM_PINS, *SIGNAL_NODES])
+    columns = read_columns(conditions.folder / f"{tag}.txt", ["out", "fire", "sel", "zero", "busy", *TRIM_PINS, *SIGNAL_NODES])
+
+    # the trim pins as the controller drives them at the first FIRE
+    at_fire = np.argmin(np.abs(columns["time"] - fire_times()[0]))
+    applied = sum(int(columns[f"trim{bit}"][at_fire] > conditions.vdd / 2) << bit for bit in range(5))
+    if applied != code:
+        raise ChannelError(f"trim pins read code {applied} at FIRE, loaded code is {code}")
+    return columns
 
 
 def read_columns(path, names):

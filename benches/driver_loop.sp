@@ -104,6 +104,7 @@ foreach case 1 161 311 0 310
   let a_db = db(a)
   let t_db = db(t)
   let t_ph = 180/pi*cph(t)
+  wrdata loop_{$case}.txt t_db t_ph
 
   * measure crossings, each from a sentinel that a failed meas leaves in place
   let ugf = -1

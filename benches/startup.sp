@@ -50,6 +50,7 @@ echo "startup: nbias $&v(xfe.xbias.nbias) V, pgate $&v(xfe.xbias.pgate) V, nsour
 * ramp the supply
 echo "startup: supply ramp"
 run
+wrdata startup.txt v(vdd) i(vsense)
 let iw = op1.iwork
 let ir = i(VSENSE)
 let npoint = length(ir)

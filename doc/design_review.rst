@@ -255,3 +255,59 @@ another run.
      - It moved to ``benches/channel_decks.py``; ``saimp/`` keeps the divide, open subtraction and
        trim.
      - The channel bench and ``tests/test_channel_bench.py``.
+
+Review of the model, the controller and the top
+-----------------------------------------------
+
+The model, its fit and comparison, the controller's start-up wait, benches, flow and SDC, the
+macro top and the three new planted faults were reviewed from their sources, with short runs of
+the model and of the controller's RTL in Icarus outside the project. The start-up wait itself came
+from the question whether the controller or its user should wait for the board capacitor: a START
+within 15 ms of power-up ran a normal acquisition on a railed driver, so BUSY now stays high for
+that time after reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A START within 15 ms of power-up ran an acquisition while the board capacitor still charged
+       and the driver was railed, with nothing to tell the user.
+     - moderate
+     - BUSY stays high for 300,000 clocks after reset, and START and TRIM_LOAD are ignored until it
+       falls. The channel and model benches shorten the wait to 2 clocks.
+     - ``logic_bench`` checks BUSY through the whole wait and a START inside it, on the RTL and the
+       routed netlist.
+   * - 21
+     - Each side of ``model.z_diff_pct`` subtracts its own open read, so an error in the model's
+       capacitance at ANT cancels: 100 fF added to the model at ANT moved z_diff by 0.0001%, and by
+       -1.57% against an open read made without it.
+     - moderate
+     - The reads before the open subtraction are rows of their own: the model's tone read with
+       the antenna against the transistors' AC within 0.3%, and the open admittances within 1%.
+     - ``model.ac_z_diff_pct`` and ``model.y_open_diff_pct`` at every corner.
+   * - 22
+     - The planted trim fault was judged on the transistors' Cf at codes 0 and 31, so it never
+       reached the model, whose figure it was meant to move.
+     - moderate
+     - trim_span is now the model's own span, from the straight line of Cf against the code that
+       the model holds.
+     - The fault ``trim_bit4_half`` (12.7% against 15% to 17%).
+   * - 23
+     - A START or TRIM_LOAD pulse of 30 ns fell between two clock edges and was lost, while the
+       pin table promised that any rising edge takes effect.
+     - minor
+     - The README and datasheet require 100 ns high and low for both strobes.
+     - Documented; no bench drives a short pulse.
+   * - 24
+     - With the benches' start-up wait set between 9 and 16 clocks, TRIM_LOAD falls inside BUSY
+       and is lost. The channel bench's own check of the trim pins caught that, but the shared
+       acquisition did not, so another bench calling it at another code would not.
+     - minor
+     - The shared acquisition checks the trim pins at the first FIRE against the code it loaded.
+     - ``channel`` and ``model`` at every corner.

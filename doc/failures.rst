@@ -232,3 +232,17 @@ Switches bench: select capacitance read off its bias
    source at +0.15 V, and ``option temp`` given before ``reset`` was lost, so the reference read ran
    at the corner's temperature. The source is now set back to 0 and the temperature given after
    ``reset``. The log's "Doing analysis at TEMP = 27" line shows the reference read.
+
+Band below 1 MHz: calibration over the band tried in the model (open)
+   The model reproduces much of the channel's band error with no baseline drift at all: after
+   ``make sweep`` it reads -4.0% at 0.1 MHz at ss_cold and +4.7% at ff_hot, and -2.3% to -4.3%
+   next to the antenna's resonance at 0.6 MHz. A calibration over the band was tried in the model
+   alone (a script outside the project on the sweep's fits): two more pulse acquisitions at the
+   stored code during the trim, with the pads open and with the 10 pF reference, give the open
+   admittance and a gain for every bin. At tt, read where it was trimmed, every bin from 0.1 to
+   20 MHz then falls within 0.02%. At the corners it does not: 0.1 MHz moves from -4.0% to +2.4% at
+   ss_cold and from +4.7% to -4.4% at ff_hot, and 0.6 MHz reads -2.9% at ff_hot. The fitted Rf moves
+   from 109.8 to 105.9 kOhm between the trim and ss_cold and from 88.1 to 93.5 kOhm at ff_hot, and
+   at 0.1 MHz Rf carries most of Zf's admittance, so no calibration at 27 C follows it. The
+   calibration would also add two acquisitions to every channel run. It was not adopted, and the
+   band rows stay in the pending list.

@@ -8,31 +8,15 @@ import subprocess
 import numpy as np
 
 from saimp import measure, trim as trim_search
+from saimp.acquisition import (  # noqa: F401
+    BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
+    REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_SETTLE, SINE_ZERO_RELEASE, START_AT,
+    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, fire_times)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/saimp_model_tb.sv", ROOT / "model/saimp_afe_model.sv", ROOT / "rtl/saimp_ctrl.sv"]
 TOP = "saimp_model_tb"
 
-# bench timing and levels, equal to the transistor channel's
-CLOCK_PERIOD = 50e-9
-CLOCK_DELAY = 25e-9
-RESET_RELEASE = 0.4e-6
-TRIM_LOAD_AT = 0.8e-6
-START_AT = 1.2e-6
-SYNC_CYCLES = 2
-WAIT_CYCLES = 400
-RECORD_CYCLES = 400
-GUARD_CYCLES = 20
-EDGE = 0.5e-9
-PULSE_DELAY = 300e-9
-PULSE_TAU = 20e-9
-PULSE_V0 = 50e-3
-SINE_AMPLITUDE = 50e-3
-SINE_SETTLE = 12e-6
-SINE_PERIODS = 8
-SINE_ZERO_RELEASE = 2e-6
-BOARD_CAP = 100e-9
-REFERENCE_CAP = 10e-12
 LOADS = {"open": 0, "ref": 1, "antenna": 2}
 COLUMNS = ["time", "out", "fire", "sel", "zero", "busy", "vout", "ant"]
 LOGIC_COLUMNS = ("fire", "sel", "zero", "busy")
@@ -94,15 +78,6 @@ def build(folder):
         tail = "\n".join((done.stdout + done.stderr).splitlines()[-15:])
         raise ModelError(f"verilator failed (exit {done.returncode}):\n{tail}")
     return binary
-
-
-def fire_times():
-    """FIRE edges that the sequencer is designed to give, from the clock edge that first samples START."""
-    first = math.ceil((START_AT - CLOCK_DELAY) / CLOCK_PERIOD)
-    sample = CLOCK_DELAY + first * CLOCK_PERIOD + EDGE / 2
-    fire_a = sample + (SYNC_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
-    fire_b = fire_a + (RECORD_CYCLES + GUARD_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
-    return fire_a, fire_b
 
 
 def load_arguments(load, antenna):

@@ -53,6 +53,15 @@ the controller's RTL acting through Icarus co-simulation.
 | Input-referred noise at 1 MHz (estimate from .noise) | 53 nV/rtHz | 50 nV/rtHz | 60 nV/rtHz | 20 nV/rtHz (stretch, missed) |
 | Stored trim code | 15 | 4 | 28 | 3 to 28 |
 | Drawn area, driver and bias | 6287 um2, 1184 um2 | | | reported |
+| Model \|Z\| at 1 MHz against the transistors (code 16, each with its own open read) | 0.25% | 0.74% | -0.18% | 1% (goal 0.3%) |
+| Model tone read with the antenna against the transistors' AC, no open subtraction | -0.007% | -0.025% | -0.002% | 0.3% (project) |
+| Model open admittance against the transistors' | 0.002% | -0.26% | 0.014% | 1% (project) |
+| Model's trim span, half of codes 0 to 31 against their middle | 16.3% | 16.6% | 16.0% | 15% to 17% (project) |
+| Controller bench failures, RTL and routed netlist | 0 | | | 0 |
+| Controller outputs unknown after reset, RTL and routed netlist | 0 | | | 0 |
+| Routed controller: DRC and antenna violations | 0 | | | 0 |
+| Routed controller: setup and hold slack, slow corner (ss, 1.60 V) | 35.93 ns, 0.524 ns | | | at least 0 |
+| Routed controller: setup and hold slack, fast corner (ff, 1.95 V) | 38.61 ns, 0.110 ns | | | at least 0 |
 
 Supply power at ss_cold and ff_hot is read from the power bench's logs of the same run, which runs
 at every corner for the supply-current row, while the specification's power row judges tt alone.
@@ -82,11 +91,15 @@ blocks as schematics, drawn by `make plots`
 the antenna (the board capacitor taken out) before the open admittance is subtracted, so the 3 pF
 of pad and inputs at ANT pull the channel's curve below the model above the resonance.
 
-The run ends `SIGNOFF OPEN`: the model bench, the controller's self-checking bench, reset test and
-flow, and the macro top are not built yet, and each stands in `signoff/pending` with its reason.
-`bash .ci/run` on a clean clone with an empty HOME was green and took 25 min of wall time on 8
-otherwise idle cores. Most of it is the 23 channel runs of a few minutes each. The figures above
-are those of that run.
+The run ends `SIGNOFF PASS`, and so does `signoff run signoff/saimp_core.toml`. The model figures
+compare the model with the transistors at each corner, and the controller's come from its one run
+in Verilator, Icarus and OpenROAD, apart from the analog corners. Four planted faults are each
+caught: the subtractor OTA without its output capacitor (subtractor phase margin 45.8 deg), the
+trim's bit 4 with 8 units (the model's trim span 12.7%), the sequencer started by START's level
+(3280 failed checks) and the driver's pair drawn without its deep n-well (LVS). The stretch and
+project rows that are missed, and why, stand in `signoff/pending`. `bash .ci/run` on a clean clone
+with an empty HOME was green, with `make test` taking 29.4 min of wall time on 8 cores shared with
+other work. Most of it is the channel and model benches' transistor acquisitions.
 
 ## Running it
 
@@ -110,13 +123,21 @@ These targets run outside CI and write their records into `doc/`:
 | `make layout` | Writes build/layout/saimp_driver.gds and saimp_bias.gds from `layout/` | |
 | `make drc`, `make lvs`, `make pex` | The drawn core's checks through `signoff/saimp_core.toml` | |
 | `make layout-plots` | The two layout pictures | doc/saimp_driver_layout.png, doc/saimp_bias_layout.png |
+| `make flow` | The controller through the kit's OpenROAD flow into build/flow, and its netlist as SPICE for the top (CI runs it too) | |
+| `make logic` | The controller's self-checking bench, reset test and timing by hand | |
+| `make top` | The macro top (`top/saimp.spice`) through reset and idle in ngspice at tt, about 9 min | |
+| `make model-fit CORNER=X` | The model's block AC runs and fit at one corner, into build/model/X.params | |
+| `make model-check CORNER=X` | The model bench: fit, model and transistor acquisitions at code 16, and their \|Z\| compared | |
 | `make corners` | Every bench at tt, ss_cold and ff_hot | doc/corners.rst |
 | `make mc` | The channel over 30 mismatch samples at tt, read at -40 C and 125 C, and the offset bench | doc/mismatch.rst |
 | `make crossings` | Each block's shortest bench and the channel at the crossings of process, supply, temperature and passives | doc/crossings.rst |
+| `make sweep` | The model over the band at each corner, against temperature, supply and the antenna | doc/sweep.rst |
+| `make datasheet` | The datasheet from the last `signoff run signoff/saimp.toml` and the sweep | doc/datasheet.rst |
 
 The tools are those of the machine: ngspice 45 with d_cosim and Icarus Verilog 13 (the controller
-is co-simulated), Python 3 with numpy and pytest (`requirements.txt`), the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff judges every bench against the
+is co-simulated), Verilator 5 (the model and the controller's bench), Yosys and the stock
+OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with numpy, matplotlib and
+pytest (`requirements.txt`), the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff judges every bench against the
 specification's limits. Its last line decides: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -134,14 +155,15 @@ specification's limits. Its last line decides: only `SIGNOFF PASS` is signed off
 | TRIM_IN[4:0], TRIM_LOAD | input | CMOS | Trim code, loaded on a rising edge of its strobe |
 | FIRE, PASS, BUSY | output | CMOS | Pulse trigger, current pass (SEL), acquisition running |
 
-You must allow at least 15 ms from the supply and VCM being valid to the first START. The 100 nF
-board capacitor charges to VCM through Rf, and the driver is railed until it has (10.5 ms at
-ss_cold in the `powerup` bench). The controller cannot tell, so an earlier acquisition ends
-normally with a meaningless result.
+Release RST_N only once the supply and VCM are valid. BUSY then stays high for 15 ms (300,000
+clocks), while the 100 nF board capacitor charges to VCM through Rf, and START and TRIM_LOAD are
+ignored until it falls. The driver is railed until the capacitor has charged (10.5 ms at ss_cold in
+the `powerup` bench), so an earlier acquisition would give a meaningless result. The channel and
+model benches shorten this wait to 2 clocks, as their supply and capacitor start settled.
 
 ## Acquisition
 
-Reset leaves PASS (SEL) at 1 and the trim code at 16. A rising edge of START while idle runs two
+Reset leaves PASS (SEL) at 1, the trim code at 16 and BUSY high for the start-up wait. A rising edge of START while idle runs two
 passes of 41 us. Each pass sets SEL (0 for pass A, 1 for pass B), waits 20 us, asserts FIRE for
 one clock, records 20 us and holds SEL for 1 us more, so every pass follows a SEL edge and its full
 wait, and no edge falls inside a record. ZERO closes the subtractor's reset switches in reset,
@@ -151,8 +173,10 @@ so is a START held high: only its rising edge starts an acquisition.
 START, TRIM_LOAD and RST_N pass two-flop synchronisers. SEL falls two clock edges after the
 first edge that sees START high, and FIRE rises 400 cycles later. The trim register takes TRIM_IN
 two clock edges after the first edge that sees TRIM_LOAD high, so TRIM_IN must be stable from TRIM_LOAD's
-rising edge until four cycles after it. RST_N clears the controller at once, and the controller
-leaves reset on the second clock edge after RST_N rises.
+rising edge until four cycles after it. START and TRIM_LOAD must each stay high, and then low,
+for at least two clock periods (100 ns), because a shorter pulse can fall between two clock edges
+and be lost. RST_N clears the controller at once, and the controller leaves reset on the second
+clock edge after RST_N rises.
 
 | ADC window | Value |
 |---|---|
@@ -179,10 +203,49 @@ mismatch sample. This was checked once on mismatch sample 3 at tt: with both dec
 driver input device's threshold read 0.48354890929 V in a trim read and in the acquisition, and
 0.48256 V under the seed of sample 4.
 
+## Model
+
+`model/saimp_afe_model.sv` is saimp_afe as real-number SystemVerilog, run in Verilator with the
+controller's RTL around it (`model/saimp_model_tb.sv`). It holds the driver's fitted gain, two
+poles and zero in each pass, the feedback network Rf and Cf (code) with the readout's
+capacitance across it in pass A, the capacitance at ANT, the board capacitor and the antenna, the
+subtractor's gain, pole and zero from each input in each pass, and the buffer's gain and pole. It
+steps in exactly 1 ns by the trapezoidal rule, so the same divide serves the model and the
+transistors.
+
+Its parameters come from AC runs of the blocks at the corner, each loaded by its next stage, which
+`benches/model.py --fit-only` makes and fits (`saimp/fit.py`). The model bench then runs the
+model's open read and acquisition at code 16 and the transistors' alike, and compares |Z| at
+1 MHz after each side's own open subtraction. `model/params_tt.txt` is the tt fit, written by
+`make model-fit CORNER=tt` and kept for the controller's bench.
+
+## Controller
+
+`rtl/saimp_ctrl.sv` goes through the kit's stock OpenROAD flow for sky130hd at 20 MHz by
+`flow/run.sh`, with the slow and fast Liberty corners repaired together and a 5% derate in the
+SDC. START, TRIM_LOAD, RST_N and TRIM_IN are false paths in the SDC, because each passes a
+synchroniser or is held around its strobe. The logic_flow bench reads the routed database, counts
+routing DRC and antenna violations, and times it with the SDC at ss (-40 C and 100 C, 1.60 V) and
+ff (-40 C and 100 C, 1.95 V).
+
+The self-checking bench (`tb/saimp_ctrl_tb.sv`) checks every output after every clock edge against
+the designed sequence: reset values, the start-up wait, two passes with FIRE, SEL and ZERO at their
+cycles, strobes ignored while BUSY, strobes at several phases of the clock, START held high, a
+reset in the middle of a pass, and a whole measurement through the model that must return the
+antenna's |Z| within 3%. It runs on the RTL in Verilator and, without the model, on the routed
+netlist in Icarus with the kit's cell models. The reset test (`tb/saimp_ctrl_reset_tb.sv`) starts
+every input unknown and fails on any unknown output after reset.
+
+The macro top, `top/saimp.spice`, places saimp_afe beside the routed controller as the kit's cells
+(`top/ctrl_spice.py` writes it after `make flow`). `make top` runs it through reset and idle at
+tt. Drawing the whole macro is later work.
+
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met while the blocks were built, with cause and fix.
+- `doc/datasheet.rst`: the macro's datasheet, written by `make datasheet`.
+- `doc/sweep.rst`: the model's sweeps over the band, temperature, supply and antenna.
 - `doc/corners.rst`, `doc/mismatch.rst`, `doc/crossings.rst`: the records of `make corners`, `make mc`
   and `make crossings`.
 - `signoff/pending`: every row and part that is not met or not built yet.
