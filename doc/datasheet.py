@@ -189,7 +189,7 @@ def cells_of(folder):
 
 def source_of(run, row, bench, where):
     if bench == "model":
-        return "model"
+        return "model against extracted and schematic"
     if bench.startswith("logic"):
         return "RTL and flow"
     if row["figure"].endswith("area_um2"):
@@ -785,7 +785,8 @@ Specification rows
 Project rows
 ~~~~~~~~~~~~
 
-{paragraph("These rows are the project's own. They are printed at every corner and gate nothing.")}
+{paragraph("These rows are the project's own, printed at every corner. A limit marked project gates "
+           "nothing. The others (the model's reads and trim span) gate the run as the specification's rows do.")}
 
 {list_table(headers, table.lines[True], widths)}
 
