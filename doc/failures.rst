@@ -246,3 +246,23 @@ Band below 1 MHz: calibration over the band tried in the model (open)
    at 0.1 MHz Rf carries most of Zf's admittance, so no calibration at 27 C follows it. The
    calibration would also add two acquisitions to every channel run. It was not adopted, and the
    band rows stay in the pending list.
+
+Input-referred noise at 1 MHz (open, three attempts)
+   The specification's stretch row asks for 20 nV/rtHz at VIN. The landed circuits read 53.4,
+   49.6 and 59.6 nV/rtHz at tt, ss_cold and ff_hot (``noise``, driver and bias extracted). A
+   breakdown of the tt estimate in pass A (the noise bench's deck with one summary point, on the
+   schematics) puts 66% of the output noise power in the subtractor OTA's fold sinks XM3 and XM4
+   (30.6 nV/rtHz each at VIN, thermal and flicker in about equal parts) and 13% in its input pair
+   (13.4 each). Everything outside the OTA adds up to about 17 nV/rtHz: the driver's XMNX and XMNA
+   (8.1 and 7.6), Rf (7.1), the subtractor's reset switches as the bench holds them (5.2 and 5.1),
+   the buffer's reference resistor (5.0) and the bias's XMN1 (5.4). So 20 nV/rtHz leaves the OTA
+   about 10, a fifth of its noise power today.
+
+   The first attempt, in the review of the first cut, widened the fold sinks (55 to 74 became 50
+   to 60 nV/rtHz) and landed. The second, outside the project on a copy, drew the sinks and their
+   bias diodes at four times the area and the same W/L: 47.4, 44.2 and 52.1 nV/rtHz, but the
+   subtractor's phase margin fell to 41 to 43 deg. The third doubled the tail current and the pair's
+   width and widened the sinks to 312 um: 39.4, 36.3 and 44.3 nV/rtHz, with the phase margin at 44
+   to 48 deg. Neither copy meets 50 deg, and the better one is still twice the row, so by this
+   analysis the row needs a different subtractor OTA (fold sinks with degeneration, and the headroom
+   for it), which is later work.

@@ -98,8 +98,8 @@ caught: the subtractor OTA without its output capacitor (subtractor phase margin
 trim's bit 4 with 8 units (the model's trim span 12.5% at ff_hot), the sequencer started by START's level
 (3280 failed checks) and the driver's pair drawn without its deep n-well (LVS). The stretch and
 project rows that are missed, and why, stand in `signoff/pending`. `bash .ci/run` on a clean clone
-with an empty HOME was green, with `make test` taking 28.7 min of wall time on 8 cores shared with
-other work. Most of it is the channel and model benches' transistor acquisitions.
+with an empty HOME was green, with `make test` taking 28 min of wall time on 8 cores. Most of it
+is the channel and model benches' transistor acquisitions.
 
 ## Running it
 
