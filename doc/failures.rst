@@ -163,12 +163,24 @@ Bench runs emptying each other's folders
    Two ``signoff sim`` runs of one bench at different corners share their run folder, and the
    second emptied the first's. Parallel runs now each take their own ``--out`` folder.
 
-Amplitude dependence left at ss_cold (open)
+Amplitude dependence left at ss_cold (open, three attempts)
    After the fixes above the reading moves by -0.40% and 0.56 deg between the two amplitudes at
    ss_cold (``linearity``), against 0.13% and 0.30 deg at ff_hot. The spectra of OUT against the
    subtractor output differ by 1.0 to 1.6 deg between the amplitudes in both passes. A copy of the
    netlist with 1.5 times the buffer's current read -0.32% and 0.91 deg, so the buffer's current
-   alone is not the cause. The case stands in the pending list.
+   alone is not the cause.
+
+   Two more attempts were made later on copies of the select, with ``signoff sim signoff/saimp.toml
+   linearity switches --corner ss_cold`` (driver and bias extracted). With the two PMOS on ANT
+   removed, the phase part vanished (-0.04 deg) while |Z| still moved by -0.46%, and the select's
+   capacitance at ANT drifted by only 2 fF. The PMOS at ANT sits near its threshold at VCM of
+   0.81 V, so its channel charge, and the capacitance that it puts on ANT, follow the pulse. With
+   every gate's NMOS three times wider (96 um) and its PMOS two thirds as wide (40 um), the
+   reading moved by -0.26% and 0.41 deg, the worst Ron was 454 Ohm and the drift -70 fF. That
+   copy then ran at all three corners: the model's difference at ss_cold fell from 0.74% to 0.56%,
+   but |Z| error at 20 MHz went from -3.8% to -5.3% at ss_cold and at 0.5 MHz from +2.2% to +3.1%
+   there, so it was not adopted. The gain part of the dependence, about -0.3%, lies outside the
+   select and is not isolated.
 
 Model, controller and macro top
 -------------------------------
