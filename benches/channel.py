@@ -53,6 +53,15 @@ def spice_number(text):
         raise ValueError(f"not a number: {text!r}") from None
 
 
+def antenna_options(parser):
+    parser.add_argument("--c0", type=float, default=measure.Antenna.c0, help="antenna C0 in farads")
+    parser.add_argument("--plasma-hz", dest="plasma_hz", type=float, default=measure.Antenna.plasma_hz,
+                        help="plasma frequency in Hz, 0 for a bare C0")
+    parser.add_argument("--collision-ratio", dest="collision_ratio", type=float,
+                        default=measure.Antenna.collision_ratio,
+                        help="collision rate as a fraction of the plasma angular frequency")
+
+
 def antenna_from(args, env=os.environ):
     """The antenna of the command line, where the environment (make sim C0=...) does not name one."""
     values = {}
@@ -108,12 +117,7 @@ def check_fire(columns, conditions):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--c0", type=float, default=measure.Antenna.c0, help="antenna C0 in farads")
-    parser.add_argument("--plasma-hz", dest="plasma_hz", type=float, default=measure.Antenna.plasma_hz,
-                        help="plasma frequency in Hz, 0 for a bare C0")
-    parser.add_argument("--collision-ratio", dest="collision_ratio", type=float,
-                        default=measure.Antenna.collision_ratio,
-                        help="collision rate as a fraction of the plasma angular frequency")
+    antenna_options(parser)
     parser.add_argument("--trim-only", action="store_true", help="stop after the trim")
     parser.add_argument("--linearity", action="store_true",
                         help="compare the reading at 1 MHz with V0 of 50 mV and 10 mV, with no trim")

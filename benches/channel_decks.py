@@ -68,18 +68,36 @@ def header_at(conditions, vdd, temp):
     return text
 
 
+SUPPLY_LINES = ["* supply and bench levels",
+                "VDD vdd 0 {vdd}",
+                "VCMS vcm_src 0 {vdd/2}",
+                "RCM vcm_src vcm 50",
+                "VREFS vref_src 0 0.5",
+                "RREF vref_src vref 50"]
+
+
+def includes(conditions, vdd, temp):
+    """The corner's header at this supply and temperature, its netlist and the parent subcircuits."""
+    return [header_at(conditions, vdd, temp),
+            f".include {conditions.netlist}",
+            *(f".include {ROOT / parent}" for parent in PARENTS)]
+
+
+def antenna_lines(antenna, node="ant"):
+    """The board capacitor from NODE, then the antenna to ground."""
+    lines = [f"CBOARD {node} antx {BOARD_CAP}",
+             f"C0ANT antx 0 {antenna.c0}"]
+    if not antenna.bare:
+        lines += [f"LANT antx antl {antenna.inductance}",
+                  f"RANT antl 0 {antenna.resistance}"]
+    return lines
+
+
 def common(conditions, vdd, temp, load, antenna):
-    lines = [header_at(conditions, vdd, temp),
-             f".include {conditions.netlist}",
-             *(f".include {ROOT / parent}" for parent in PARENTS),
+    lines = [*includes(conditions, vdd, temp),
              f".include {kit_buffer(conditions.folder)}",
              "",
-             "* supply and bench levels",
-             "VDD vdd 0 {vdd}",
-             "VCMS vcm_src 0 {vdd/2}",
-             "RCM vcm_src vcm 50",
-             "VREFS vref_src 0 0.5",
-             "RREF vref_src vref 50",
+             *SUPPLY_LINES,
              "",
              "* analog front end",
              "XAFE vdd 0 vin vcm vref ant out sel trim0 trim1 trim2 trim3 trim4 zero saimp_afe",
@@ -92,11 +110,7 @@ def common(conditions, vdd, temp, load, antenna):
              f"CPAD ant 0 {PAD_CAP}",
              f"CADC out 0 {ADC_CAP}"]
     if load == "antenna":
-        lines += [f"CBOARD ant antx {BOARD_CAP}",
-                  f"C0ANT antx 0 {antenna.c0}"]
-        if not antenna.bare:
-            lines += [f"LANT antx antl {antenna.inductance}",
-                      f"RANT antl 0 {antenna.resistance}"]
+        lines += antenna_lines(antenna)
     elif load == "ref":
         lines += [f"CBOARD ant antx {BOARD_CAP}",
                   f"CREF antx 0 {REFERENCE_CAP}",

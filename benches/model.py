@@ -80,24 +80,11 @@ def trim_levels(code):
 
 
 def head(conditions, title):
-    return [title,
-            channel_decks.header_at(conditions, conditions.vdd, conditions.temp),
-            f".include {conditions.netlist}",
-            *(f".include {ROOT / parent}" for parent in channel_decks.PARENTS),
-            ""]
+    return [title, *channel_decks.includes(conditions, conditions.vdd, conditions.temp), ""]
 
 
 def sweep():
     return f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}"
-
-
-def antenna_lines(antenna):
-    lines = [f"CBOARD ant board {channel_decks.BOARD_CAP}",
-             f"CANT board 0 {antenna.c0}"]
-    if not antenna.bare:
-        lines += [f"LANT board antenna_l {antenna.inductance}",
-                  f"RANT antenna_l 0 {antenna.resistance}"]
-    return lines
 
 
 def driver_deck(conditions, antenna):
@@ -106,12 +93,7 @@ def driver_deck(conditions, antenna):
     lines += [f".include {ROOT / 'benches/frontend.spice'}",
               ".param sel=0",
               "",
-              "* supply and bench levels",
-              "VDD vdd 0 {vdd}",
-              "VCMS vcm_src 0 {vdd/2}",
-              "RCM vcm_src vcm 50",
-              "VREFS vref_src 0 0.5",
-              "RREF vref_src vref 50",
+              *channel_decks.SUPPLY_LINES,
               "",
               "* stimulus from 50 Ohm",
               "VINS vin_src 0 DC {vdd/2} AC 0",
@@ -130,7 +112,7 @@ def driver_deck(conditions, antenna):
               "",
               "* pad, board capacitor, antenna and ADC",
               f"CPAD ant 0 {channel_decks.PAD_CAP}",
-              *antenna_lines(antenna),
+              *channel_decks.antenna_lines(antenna),
               f"CADC out 0 {channel_decks.ADC_CAP}",
               "",
               ".control",
@@ -493,12 +475,7 @@ def compare(params_path, conditions, antenna, acquisition_future):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fit-only", action="store_true", help="stop after the fit and params.txt")
-    parser.add_argument("--c0", type=float, default=measure.Antenna.c0, help="antenna C0 in farads")
-    parser.add_argument("--plasma-hz", dest="plasma_hz", type=float, default=measure.Antenna.plasma_hz,
-                        help="plasma frequency in Hz, 0 for a bare C0")
-    parser.add_argument("--collision-ratio", dest="collision_ratio", type=float,
-                        default=measure.Antenna.collision_ratio,
-                        help="collision rate as a fraction of the plasma angular frequency")
+    channel.antenna_options(parser)
     args = parser.parse_args()
     try:
         antenna = channel.antenna_from(args)

@@ -297,7 +297,8 @@ that time after reset.
      - moderate
      - trim_span is now the model's own span, from the straight line of Cf against the code that
        the model holds.
-     - The fault ``trim_bit4_half`` (12.5% to 13.0% over the corners, against 15% to 17%).
+     - The fault ``trim_bit4_half`` (12.5% to 13.0% over the corners in the faults check of the
+       clean-clone CI run of fe3bd71, against 15% to 17%).
    * - 23
      - A START or TRIM_LOAD pulse of 30 ns fell between two clock edges and was lost, while the
        pin table promised that any rising edge takes effect.

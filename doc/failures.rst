@@ -239,6 +239,13 @@ Macro top: 2.3 GB for one check
    The top's first ngspice check saved every node of the AFE and the routed controller. It now
    saves the checked nodes alone.
 
+Sweep: every corner trimmed with the tt fit
+   The first ``make sweep`` trimmed every corner with the parameters fitted at tt, 27 C and 1.8 V,
+   and read +20.1% at ss_cold and -15.1% at ff_hot at 1 MHz, which is the capacitor corner that the
+   trim exists to remove. A chip is trimmed on its own process and passives, so the sweep now fits
+   each corner's process at 27 C and 1.8 V for the trim (``--at temp=27 --at vdd=1.8``) and reads
+   with the corner's own fit.
+
 Switches bench: select capacitance read off its bias
    The first read of the select's capacitance at ANT came after the trim loop had left the sweep
    source at +0.15 V, and ``option temp`` given before ``reset`` was lost, so the reference read ran

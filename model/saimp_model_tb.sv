@@ -57,12 +57,8 @@ module saimp_model_tb;
   real        centres [$];
   int         record;
 
-  // controller, with its start-up hold shortened where it has one
-`ifdef CTRL_HAS_STARTUP
+  // controller, its start-up wait shortened as in the channel bench
   saimp_ctrl #(.STARTUP_CYCLES(2)) ctrl (
-`else
-  saimp_ctrl ctrl (
-`endif
     .clk(clk), .rst_n(rst_n), .start(start), .trim_load(trim_load), .trim_in(trim_in),
     .sel(ctrl_sel), .trim(ctrl_trim), .fire(fire), .busy(busy), .zero(ctrl_zero));
 

@@ -56,10 +56,6 @@ def write_parameters(path, params, header_lines):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def controller_has_startup():
-    return re.search(r"\bSTARTUP_CYCLES\b", (ROOT / "rtl/saimp_ctrl.sv").read_text()) is not None
-
-
 def build(folder):
     """Verilator binary of the testbench, the model and the controller, once for each folder."""
     folder = pathlib.Path(folder).resolve()
@@ -69,8 +65,6 @@ def build(folder):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", "--binary", "--timing", "--top-module", TOP, "-Mdir", str(folder / "obj"),
                "--build-jobs", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY"]
-    if controller_has_startup():
-        command.append("-DCTRL_HAS_STARTUP")
     command += [str(source) for source in SOURCES]
     done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / "verilator.log").write_text(done.stdout + done.stderr)

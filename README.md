@@ -28,11 +28,14 @@ error at 1 MHz must stay within 3% over 1.62 to 1.98 V and -40 to 125 C.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/saimp.toml` at the three corners of
-the specification, made on the committed circuits of 2026-12-25. saimp_driver and saimp_bias are
+the specification: the clean-clone CI run of commit fe3bd71, whose figures the later clean-clone
+runs repeated exactly. saimp_driver and saimp_bias are
 simulated from their extracted layouts (capacitance only), and every other block from its
 schematic with estimated wire loads, so each row's source is "extracted core, schematic rest". The
 channel figures come from the whole channel in ngspice with every analog block as transistors and
-the controller's RTL acting through Icarus co-simulation.
+the controller's RTL acting through Icarus co-simulation. The model rows set the real-number
+model against those transistors, and the controller's rows come from its RTL, its routed netlist
+and the flow.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
