@@ -21,9 +21,11 @@ build/.packages: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-# trim and one acquisition at one corner
+# trim and one acquisition at one corner, in a folder named by the corner and the antenna
+SIM_NAME := $(CORNER)$(if $(C0),-c0$(C0))$(if $(PLASMA_HZ),-plasma$(PLASMA_HZ))$(if $(COLLISION),-collision$(COLLISION))
+
 sim: build/.packages layout
-	$(ANTENNA) $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0
+	$(ANTENNA) $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0 --out build/sim/$(SIM_NAME)
 
 # production trim alone
 trim: build/.packages layout
@@ -141,8 +143,13 @@ model-check: build/.packages layout
 
 SWEEP_CONFIG ?= signoff/saimp.toml
 
-# model sweeps outside CI, at most two simulations at a time
-sweep: build/.packages layout
+# model sweeps outside CI, at most two simulations at a time, beside the spot antenna's transistor read
+SPOT_RECORD := build/sim/tt-c06p-plasma1.5e6-collision0.05/spec/channel/tt/record.json
+
+$(SPOT_RECORD):
+	$(MAKE) sim CORNER=tt C0=6p PLASMA_HZ=1.5e6 COLLISION=0.05
+
+sweep: build/.packages layout $(SPOT_RECORD)
 	$(PYTHON) doc/sweep.py --config $(SWEEP_CONFIG)
 
 # datasheet from the last signoff run and the sweep's records

@@ -11,26 +11,31 @@ import numpy as np
 
 from saimp import measure, trim
 from saimp.acquisition import (  # noqa: F401
-    BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
+    BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, ZERO_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
     REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_SETTLE, SINE_ZERO_RELEASE, START_AT,
-    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, fire_times)
+    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, WIDE_V0, fire_times)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PARENTS = ["cells/saimp_subtractor.spice", "cells/saimp_afe.spice"]
 
 FIRE_TOLERANCE = 1e-9
+BRIDGE_EDGE = 100e-12
 WINDOW_SHIFT = 20e-9
 PAD_CAP = 2e-12
 ADC_CAP = 5e-12
+LEAK_RESISTANCE = 1e12
 
-# digital pins driven through kit buffers, in instance order
-BUFFERED = ["sel", "trim0", "trim1", "trim2", "trim3", "trim4", "fire", "busy", "zero"]
+# digital pins driven through kit buffers, in the order of the controller's outputs
+BUFFERED = ["sel", "trim4", "trim3", "trim2", "trim1", "trim0", "fire", "busy", "zero", "wide"]
 
 TRIM_PINS = [f"trim{bit}" for bit in range(5)]
 
 # nodes whose excursion during the pulse is judged
 SIGNAL_NODES = ["vin", "ant", "xafe.vout", "xafe.sp", "xafe.sn", "xafe.sub_out", "out"]
+
+# columns of an acquisition's record
+ACQUISITION_COLUMNS = ["out", "fire", "sel", "zero", "busy", "wide", *TRIM_PINS, *SIGNAL_NODES]
 
 
 class ChannelError(RuntimeError):
@@ -87,7 +92,10 @@ def antenna_lines(antenna, node="ant"):
     """The board capacitor from NODE, then the antenna to ground."""
     lines = [f"CBOARD {node} antx {BOARD_CAP}",
              f"C0ANT antx 0 {antenna.c0}"]
-    if not antenna.bare:
+    if antenna.bare:
+        # a bare capacitor leaves antx with no DC path, so the operating point would be singular
+        lines += [f"RLEAK antx 0 {LEAK_RESISTANCE:g}"]
+    else:
         lines += [f"LANT antx antl {antenna.inductance}",
                   f"RANT antl 0 {antenna.resistance}"]
     return lines
@@ -114,7 +122,7 @@ def common(conditions, vdd, temp, load, antenna):
     elif load == "ref":
         lines += [f"CBOARD ant antx {BOARD_CAP}",
                   f"CREF antx 0 {REFERENCE_CAP}",
-                  "RLEAK antx 0 1e12"]
+                  f"RLEAK antx 0 {LEAK_RESISTANCE:g}"]
     elif load != "open":
         raise ChannelError(f"unknown load {load}")
     return lines
@@ -160,7 +168,7 @@ def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag
     for sel in (0, 1):
         name = f"read_{tag}{load}_{code:02d}_sel{sel}"
         lines = common(conditions, vdd, temp, load, antenna)
-        levels = {"sel": sel, "fire": 0, "busy": 0}
+        levels = {"sel": sel, "fire": 0, "busy": 0, "wide": 0}
         levels |= {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
         lines += ["", "* held logic levels, ZERO released after the operating point as the controller does"]
         lines += [f"VD{name_} d{name_} 0 {'{vdd}' if levels[name_] else 0}" for name_ in BUFFERED if name_ != "zero"]
@@ -203,72 +211,135 @@ def trim_channel(conditions, antenna, report=print):
     return trim.search(read, y_ref)
 
 
-def pulse(t, centre, v0=PULSE_V0):
-    u = (t - centre) / PULSE_TAU
+def pulse(t, centre, v0=PULSE_V0, tau=PULSE_TAU):
+    u = (t - centre) / tau
     return -v0 * u * np.exp(-(u * u - 1) / 2)
 
 
-def stimulus(v0=PULSE_V0):
-    """PWL points of both pulses, 1 ns apart across each pulse."""
+def stimulus(v0=PULSE_V0, passes=2, wide_v0=WIDE_V0):
+    """PWL points of every pulse, 1 ns apart across each, narrow in the first two passes and wide after.
+
+    The wide pulse starts at FIRE, five of its tau before its centre, as a triggered generator must.
+    """
     points = [(0.0, 0.0)]
-    for fire in fire_times():
-        centre = fire + PULSE_DELAY
-        for t in np.arange(centre - 12 * PULSE_TAU, centre + 12 * PULSE_TAU + 0.5e-9, 1e-9):
-            points.append((t, pulse(t, centre, v0)))
-    end = fire_times()[1] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6
+    fires = fire_times(passes)
+    for index, fire in enumerate(fires):
+        if index < 2:
+            centre, tau, amplitude, start = fire + PULSE_DELAY, PULSE_TAU, v0, fire + PULSE_DELAY - 12 * PULSE_TAU
+        else:
+            centre, tau, amplitude, start = fire + WIDE_DELAY, WIDE_TAU, wide_v0, fire
+        stop = centre + (centre - start)
+        for t in np.arange(start, stop + 0.5e-9, 1e-9):
+            points.append((t, pulse(t, centre, amplitude, tau)))
+    end = fires[-1] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6
     points.append((end, 0.0))
     return " ".join(f"{t:.10e} {{vdd/2{v:+.9e}}}" for t, v in points), end
 
 
-def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0):
-    """One two-pass acquisition with the controller acting, at the corner's supply and temperature."""
-    vvp = conditions.folder / "saimp_ctrl.vvp"
+def controller(folder):
+    """The controller's RTL compiled for Icarus beside the decks, with the start-up wait cut to 2 clocks.
+
+    Build it before acquisitions run side by side, so that none of them finds a half-written file.
+    """
+    vvp = folder / "saimp_ctrl.vvp"
     if not vvp.exists():
-        done = subprocess.run(["iverilog", "-g2012", "-P", "saimp_ctrl.STARTUP_CYCLES=2", "-o", str(vvp), str(ROOT / "rtl/saimp_ctrl.sv")],
-                              capture_output=True, text=True)
+        done = subprocess.run(["iverilog", "-g2012", "-P", "saimp_ctrl.STARTUP_CYCLES=2", "-o", str(vvp),
+                               str(ROOT / "rtl/saimp_ctrl.sv")], capture_output=True, text=True)
         if done.returncode != 0:
             raise ChannelError(f"iverilog failed: {done.stderr}")
-    pwl, end = stimulus(v0)
+    return vvp
+
+
+def designed_levels(code, passes):
+    """The controller's outputs as the sequencer is designed to drive them, as (time, level) edges per pin.
+
+    Each output moves on a clock edge, as the logic bench checks cycle by cycle against the RTL.
+    """
+    fires = fire_times(passes)
+    pass_end = (RECORD_CYCLES + GUARD_CYCLES) * CLOCK_PERIOD
+    sel_edges = [fire - WAIT_CYCLES * CLOCK_PERIOD for fire in fires]
+    end = fires[-1] + pass_end
+    edges = {"sel": [(0.0, 1)], "zero": [(0.0, 1)], "fire": [(0.0, 0)], "busy": [(0.0, 0)], "wide": [(0.0, 0)]}
+    edges |= {pin: [(0.0, (code >> bit) & 1)] for bit, pin in enumerate(TRIM_PINS)}
+    edges["busy"] += [(sel_edges[0], 1), (end, 0)]
+    for index, (sel_edge, fire) in enumerate(zip(sel_edges, fires)):
+        edges["sel"].append((sel_edge, index % 2))
+        edges["zero"] += [(sel_edge, 1), (sel_edge + ZERO_CYCLES * CLOCK_PERIOD, 0)]
+        edges["fire"] += [(fire, 1), (fire + CLOCK_PERIOD, 0)]
+    edges["zero"].append((end, 1))
+    if passes == 4:
+        edges["wide"] += [(sel_edges[2], 1), (end, 0)]
+    return edges
+
+
+def controller_lines(conditions, code, mode):
+    """Clock, reset, strobes and the controller's RTL co-simulated in Icarus."""
+    vvp = controller(conditions.folder)
+    return ["* clock, reset and strobes from 50 Ohm",
+            f"VCLKS clk_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
+            "RCLK clk_src clk 50",
+            f"VRST rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE} {{vdd}})",
+            f"VLOAD trim_load 0 pwl(0 0 {TRIM_LOAD_AT} 0 {TRIM_LOAD_AT + EDGE} {{vdd}} "
+            f"{TRIM_LOAD_AT + CLOCK_PERIOD * 2} {{vdd}} {TRIM_LOAD_AT + CLOCK_PERIOD * 2 + EDGE} 0)",
+            f"VSTART start 0 pwl(0 0 {START_AT} 0 {START_AT + EDGE} {{vdd}} "
+            f"{START_AT + CLOCK_PERIOD * 2} {{vdd}} {START_AT + CLOCK_PERIOD * 2 + EDGE} 0)",
+            *(f"VTI{bit} trim_in{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)),
+            f"VMODE mode 0 {{vdd*{mode}}}",
+            "",
+            "* controller",
+            "AIN [clk rst_n start trim_load trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 mode] "
+            "[dclk drst_n dstart dtrim_load dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 dmode] to_logic",
+            ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+            "ACTRL [dclk drst_n dstart dtrim_load dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0 dmode] "
+            "[" + " ".join(f"q{name}" for name in BUFFERED) + "] controller",
+            # ngspice lowercases this path, so it names the file beside the deck alone
+            f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12',
+            "AOUT [" + " ".join(f"q{name}" for name in BUFFERED) + "] [" + " ".join(f"d{name}" for name in BUFFERED) + "] to_analog",
+            ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p"]
+
+
+def played_back_lines(code, passes):
+    """The controller's designed outputs as timed levels on the kit buffers' inputs, with its bridge's edges."""
+    lines = ["* controller's designed sequence, played back"]
+    levels = designed_levels(code, passes)
+    for name in BUFFERED:
+        points = []
+        for time, level in levels[name]:
+            if points:
+                points.append(f"{time:.10e} {points[-1].split()[1]}")
+                time += BRIDGE_EDGE
+            points.append(f"{time:.10e} {'{vdd}' if level else 0}")
+        lines.append(f"VD{name} d{name} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0, passes=2, wide_v0=WIDE_V0, played_back=False):
+    """One acquisition at the corner's supply and temperature, with the controller acting.
+
+    Two passes with MODE low, or the two-band acquisition's four with MODE high. Played back, the
+    controller's designed sequence drives the kit buffers in place of its co-simulated RTL and its clock.
+    """
+    mode = {2: 0, 4: 1}[passes]
+    pwl, end = stimulus(v0, passes, wide_v0)
     lines = common(conditions, conditions.vdd, conditions.temp, "antenna", antenna)
+    lines += ["", *(played_back_lines(code, passes) if played_back else controller_lines(conditions, code, mode))]
     lines += ["",
-              "* clock, reset and strobes from 50 Ohm",
-              f"VCLKS clk_src 0 pulse(0 {{vdd}} {CLOCK_DELAY} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
-              "RCLK clk_src clk 50",
-              f"VRST rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE} {{vdd}})",
-              f"VLOAD trim_load 0 pwl(0 0 {TRIM_LOAD_AT} 0 {TRIM_LOAD_AT + EDGE} {{vdd}} "
-              f"{TRIM_LOAD_AT + CLOCK_PERIOD * 2} {{vdd}} {TRIM_LOAD_AT + CLOCK_PERIOD * 2 + EDGE} 0)",
-              f"VSTART start 0 pwl(0 0 {START_AT} 0 {START_AT + EDGE} {{vdd}} "
-              f"{START_AT + CLOCK_PERIOD * 2} {{vdd}} {START_AT + CLOCK_PERIOD * 2 + EDGE} 0)",
-              *(f"VTI{bit} trim_in{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)),
-              "",
-              "* controller",
-              "AIN [clk rst_n start trim_load trim_in4 trim_in3 trim_in2 trim_in1 trim_in0] "
-              "[dclk drst_n dstart dtrim_load dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0] to_logic",
-              ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-              "ACTRL [dclk drst_n dstart dtrim_load dtrim_in4 dtrim_in3 dtrim_in2 dtrim_in1 dtrim_in0] "
-              "[qsel qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qfire qbusy qzero] controller",
-              # ngspice lowercases this path, so it names the file beside the deck alone
-              f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12',
-              "AOUT [" + " ".join(f"q{name}" for name in BUFFERED) + "] [" + " ".join(f"d{name}" for name in BUFFERED) + "] to_analog",
-              ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-              "",
               "* stimulus behind 50 Ohm",
               f"VINS vin_src 0 pwl({pwl})",
               "RIN vin_src vin 50",
               "",
               ".control",
               f"tran 1n {end:.4e} 0 5n",
-              f"wrdata {tag}.txt v(out) v(fire) v(sel) v(zero) v(busy) "
-              + " ".join(f"v({node})" for node in [*TRIM_PINS, *SIGNAL_NODES]),
+              f"wrdata {tag}.txt " + " ".join(f"v({node})" for node in ACQUISITION_COLUMNS),
               ".endc",
               ".end"]
     deck = conditions.folder / f"{tag}.sp"
     deck.write_text(f"saimp channel acquisition {tag}\n" + "\n".join(lines) + "\n")
     log = run(deck, conditions.folder / f"{tag}.log")
     check_temperature(log, conditions.temp, deck.name)
-    columns = read_columns(conditions.folder / f"{tag}.txt", ["out", "fire", "sel", "zero", "busy", *TRIM_PINS, *SIGNAL_NODES])
+    columns = read_columns(conditions.folder / f"{tag}.txt", ACQUISITION_COLUMNS)
 
-    # the trim pins as the controller drives them at the first FIRE
+    # the trim pins as the buffers drive them at the first FIRE
     at_fire = np.argmin(np.abs(columns["time"] - fire_times()[0]))
     applied = sum(int(columns[f"trim{bit}"][at_fire] > conditions.vdd / 2) << bit for bit in range(5))
     if applied != code:

@@ -352,7 +352,7 @@ def acquisition_record(run):
     record = run.folder / "spec/channel/tt/acq.txt"
     if not record.exists():
         raise DatasheetError(f"{relative(record)} is missing")
-    return channel.read_columns(record, ["out", "fire", "sel", "zero", "busy", *channel.TRIM_PINS, *channel.SIGNAL_NODES])
+    return channel.read_columns(record, channel.ACQUISITION_COLUMNS)
 
 
 def start_time(run):

@@ -24,15 +24,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
-    folder = ROOT / f"build/signoff/saimp.sim.channel/spec/channel/{args.corner}"
+    folder = ROOT / f"build/sim/{args.corner}/spec/channel/{args.corner}"
     record = folder / "acq.txt"
     if not record.exists():
         sys.exit(f"plot: {record} is missing; run make sim CORNER={args.corner} first")
 
     # read the acquisition
     print(f"plot: reading {record.relative_to(ROOT)}")
-    columns = channel.read_columns(record, ["out", "fire", "sel", "zero", "busy",
-                                            *channel.TRIM_PINS, *channel.SIGNAL_NODES])
+    columns = channel.read_columns(record, channel.ACQUISITION_COLUMNS)
     time = columns["time"]
     fire_a, fire_b = channel.fire_times()
     out = (time, columns["out"])

@@ -49,10 +49,9 @@ BAND_ROWS = [(0.1e6, "z_error_band_0p1"), (0.2e6, "z_error_band_0p2"), (0.5e6, "
              (1e6, "z_error"), (2e6, "z_error_band_2"), (5e6, "z_error_band_5"), (10e6, "z_error_10mhz"),
              (15e6, "z_error_band_15"), (20e6, "z_error_band_20")]
 
-# Later runs of make sim have reused this recorded run's folder, so its two figures are kept here.
+# transistor read of the spot antenna, from the record that its make sim leaves
 SPOT_COMMAND = "make sim CORNER=tt C0=6p PLASMA_HZ=1.5e6 COLLISION=0.05"
-SPOT_Z_KOHM = 21.32
-SPOT_ERROR_PCT = 0.35
+SPOT_RECORD = ROOT / "build/sim/tt-c06p-plasma1.5e6-collision0.05/spec/channel/tt/record.json"
 
 ANTENNA_FIELDS = ["sweep", "c0_pf", "plasma_mhz", "collision_ratio", "code", "z_kohm", "z_error_pct",
                   "phase_error_deg", "worst_pct", "worst_mhz", "status"]
@@ -149,6 +148,23 @@ def read_csv(path, fields):
     return rows
 
 
+def read_spot(path=SPOT_RECORD):
+    """|Z| at 1 MHz and its error from the spot antenna's make sim, with the run that made them."""
+    if not path.exists():
+        raise SweepError(f"{path.relative_to(ROOT)} is missing; run {SPOT_COMMAND} first")
+    try:
+        record = json.loads(path.read_text())
+        antenna = measure.Antenna(**record["antenna"])
+        figures = record["figures"]
+        spot = {"z_kohm": float(figures["z_1mhz_kohm"]), "error_pct": float(figures["z_error_pct"]),
+                "folder": record["folder"], "written": utc(path.stat().st_mtime)}
+    except (ValueError, KeyError, TypeError) as error:
+        raise SweepError(f"{path.relative_to(ROOT)}: {type(error).__name__}: {error}") from None
+    if antenna != SPOT_ANTENNA:
+        raise SweepError(f"{path.relative_to(ROOT)} holds antenna {antenna}, not the spot antenna {SPOT_ANTENNA}")
+    return spot
+
+
 def read_records(folder=None):
     folder = folder or BUILD
     state_path = folder / "state.json"
@@ -157,7 +173,8 @@ def read_records(folder=None):
     return {"state": json.loads(state_path.read_text()),
             "band": read_csv(folder / "band.csv", BAND_FIELDS),
             "antenna": read_csv(folder / "antenna.csv", ANTENNA_FIELDS),
-            "conditions": read_csv(folder / "conditions.csv", CONDITION_FIELDS)}
+            "conditions": read_csv(folder / "conditions.csv", CONDITION_FIELDS),
+            "spot": read_spot()}
 
 
 # Plots
@@ -251,7 +268,7 @@ def plot_antenna(records, path):
     if spot:
         axes[1].plot([spot[0]["plasma_mhz"]], [spot[0]["z_error_pct"]], "^", color="tab:purple",
                      label="model, 6 pF, 0.05")
-    axes[1].plot([SPOT_ANTENNA.plasma_hz / 1e6], [SPOT_ERROR_PCT], "s", color="black", markerfacecolor="none",
+    axes[1].plot([SPOT_ANTENNA.plasma_hz / 1e6], [records["spot"]["error_pct"]], "s", color="black", markerfacecolor="none",
                  label="transistors, 6 pF, 0.05")
     axes[0].set_ylabel("|Z| error (%)")
     axes[0].legend(fontsize=7)
@@ -691,8 +708,9 @@ Antenna
 {paragraph(f"One parameter at a time is moved from the specification's antenna (10 pF, 0.617 MHz, 0.17). "
            "With a plasma, each antenna's worst error sits at or next to its own resonance. " + ring_text)}
 
-{paragraph(f"The recorded run of ``{SPOT_COMMAND}`` read |Z| of {SPOT_Z_KOHM:.2f} kOhm at 1 MHz, "
-           f"{SPOT_ERROR_PCT:+.2f}% against its own antenna model. {spot_text}")}
+{paragraph(f"The transistor run of ``{SPOT_COMMAND}`` (record {records['spot']['folder']}, written "
+           f"{records['spot']['written']}) read |Z| of {records['spot']['z_kohm']:.2f} kOhm at 1 MHz, "
+           f"{records['spot']['error_pct']:+.2f}% against its own antenna model. {spot_text}")}
 
 Failures
 --------

@@ -15,11 +15,20 @@ SYNC_CYCLES = 2
 WAIT_CYCLES = 400
 RECORD_CYCLES = 400
 GUARD_CYCLES = 20
+ZERO_CYCLES = 40
 
 # stimulus pulse
 PULSE_DELAY = 300e-9
 PULSE_TAU = 20e-9
 PULSE_V0 = 50e-3
+
+# wide pulse of the two-band acquisition
+# The host lowers its V0 as the antenna's resonance rises, because below the resonance
+# Vout - Vant grows as Rf/R and R falls with the plasma frequency.
+WIDE_TAU = 200e-9
+WIDE_DELAY = 1e-6
+WIDE_V0 = 50e-3
+WIDE_KNEE_HZ = 0.7e6
 
 # trim reads
 SINE_AMPLITUDE = 50e-3
@@ -32,10 +41,24 @@ BOARD_CAP = 100e-9
 REFERENCE_CAP = 10e-12
 
 
-def fire_times():
-    """FIRE edges that the sequencer is designed to give, from the clock edge that first samples START."""
+def fire_times(passes=2):
+    """FIRE edges that the sequencer is designed to give, from the clock edge that first samples START.
+
+    Two passes are the standard acquisition (A, B); four are the two-band one (narrow A and B, wide A and B).
+    """
+    if passes not in (2, 4):
+        raise ValueError(f"an acquisition has 2 or 4 passes, not {passes}")
     first = math.ceil((START_AT - CLOCK_DELAY) / CLOCK_PERIOD)
     sample = CLOCK_DELAY + first * CLOCK_PERIOD + EDGE / 2
     fire_a = sample + (SYNC_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
-    fire_b = fire_a + (RECORD_CYCLES + GUARD_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
-    return fire_a, fire_b
+    pass_seconds = (RECORD_CYCLES + GUARD_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
+    return tuple(fire_a + index * pass_seconds for index in range(passes))
+
+
+def wide_v0(resonance_hz):
+    """Host setting of the wide pulse's V0 for an antenna resonating at resonance_hz (0: none)."""
+    if not math.isfinite(resonance_hz) or resonance_hz < 0:
+        raise ValueError(f"resonance must be a finite frequency of at least 0, got {resonance_hz!r}")
+    if resonance_hz <= WIDE_KNEE_HZ:
+        return WIDE_V0
+    return WIDE_V0 * WIDE_KNEE_HZ / resonance_hz

@@ -86,3 +86,24 @@ def test_cosimulator_messages_fail_the_run(tmp_path, message):
     with pytest.raises(channel_decks.ChannelError, match="ngspice failed"):
         channel_decks.run(deck, tmp_path / "deck.log")
 
+
+
+def operating_point(tmp_path, lines):
+    deck = tmp_path / "antenna_op.sp"
+    deck.write_text("antenna lines at the operating point\n"
+                    "VANT ant 0 0.9\n" + "\n".join(lines) + "\n"
+                    ".control\nop\nprint v(antx)\n.endc\n.end\n")
+    return channel_decks.run(deck, tmp_path / "antenna_op.log")
+
+
+def test_bare_capacitor_antenna_has_an_operating_point(tmp_path):
+    bare = measure.Antenna(c0=3.3e-12, plasma_hz=0)
+    log = operating_point(tmp_path, channel_decks.antenna_lines(bare))
+    assert "v(antx)" in log
+
+
+def test_bare_capacitor_without_its_leak_is_singular(tmp_path):
+    bare = measure.Antenna(c0=3.3e-12, plasma_hz=0)
+    lines = [line for line in channel_decks.antenna_lines(bare) if not line.startswith("RLEAK")]
+    with pytest.raises(channel_decks.ChannelError, match="ngspice failed"):
+        operating_point(tmp_path, lines)
