@@ -137,7 +137,7 @@ def gate_run(folder):
          needed(KIT_VERILOG / "primitives.v", "the kit's cell models are missing"),
          needed(KIT_VERILOG / "sky130_fd_sc_hd.v", "the kit's cell models are missing"),
          netlist, BENCH], folder, "iverilog_build.log")
-    say("running the gate-level bench (two start-up waits of 15 ms)")
+    say("running the gate-level bench (three start-up waits of 15 ms)")
     text = run(["vvp", "-n", vvp], folder, "gate.log")
     return tally(text, "gate level")
 

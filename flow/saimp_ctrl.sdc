@@ -9,9 +9,9 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
-# START, TRIM_LOAD and RST_N are asynchronous and enter through two-flop synchronisers.
+# START, TRIM_LOAD, MODE and RST_N are asynchronous and enter through two-flop synchronisers.
 # TRIM_IN is held from TRIM_LOAD's edge until four cycles after it, so it has no single-cycle path.
-set_false_path -from [get_ports {start trim_load rst_n trim_in[*]}]
+set_false_path -from [get_ports {start trim_load mode rst_n trim_in[*]}]
 
 # outputs to the front end and the pins
 set_output_delay $io_budget -clock clk [all_outputs]

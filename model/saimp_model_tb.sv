@@ -57,10 +57,10 @@ module saimp_model_tb;
   real        centres [$];
   int         record;
 
-  // controller, its start-up wait shortened as in the channel bench
+  // controller, its start-up wait shortened as in the channel bench, two passes only
   saimp_ctrl #(.STARTUP_CYCLES(2)) ctrl (
-    .clk(clk), .rst_n(rst_n), .start(start), .trim_load(trim_load), .trim_in(trim_in),
-    .sel(ctrl_sel), .trim(ctrl_trim), .fire(fire), .busy(busy), .zero(ctrl_zero));
+    .clk(clk), .rst_n(rst_n), .start(start), .trim_load(trim_load), .trim_in(trim_in), .mode(1'b0),
+    .sel(ctrl_sel), .trim(ctrl_trim), .fire(fire), .busy(busy), .zero(ctrl_zero), .wide());
 
   saimp_afe_model dut (
     .step(step), .vin(vin), .vcm(vcm), .sel(sel), .zero(zero), .trim(trim),

@@ -14,11 +14,13 @@ module saimp_ctrl #(
   input  logic       start,
   input  logic       trim_load,
   input  logic [4:0] trim_in,
+  input  logic       mode,
   output logic       sel,
   output logic [4:0] trim,
   output logic       fire,
   output logic       busy,
-  output logic       zero
+  output logic       zero,
+  output logic       wide
 );
 
   typedef enum logic [1:0] {IDLE, SETTLE, RECORD, GUARD} state_t;
@@ -28,6 +30,7 @@ module saimp_ctrl #(
 
   state_t                state;
   logic                  pass_b;
+  logic                  two_band;
   logic [COUNT_BITS-1:0] count;
 
   // reset synchroniser: asserts at once, releases on the clock
@@ -48,6 +51,7 @@ module saimp_ctrl #(
   // reaches the sequencer and the trim register on one cycle. A held level starts nothing more.
   logic [2:0] start_sync;
   logic [2:0] load_sync;
+  logic [1:0] mode_sync;
   logic       start_rise;
   logic       load_rise;
 
@@ -55,9 +59,11 @@ module saimp_ctrl #(
     if (!reset_n) begin
       start_sync <= '0;
       load_sync  <= '0;
+      mode_sync  <= '0;
     end else begin
       start_sync <= {start_sync[1:0], start};
       load_sync  <= {load_sync[1:0], trim_load};
+      mode_sync  <= {mode_sync[0], mode};
     end
   end
 
@@ -84,18 +90,22 @@ module saimp_ctrl #(
       startup_count <= startup_count - 1'b1;
   end
 
-  // two-pass sequencer
+  // sequencer, two passes or four in the two-band mode
   // ZERO holds the subtractor's inputs at their bias whenever no record is running, because
-  // its pseudo-resistors alone take minutes to restore them after power-up.
+  // its pseudo-resistors alone take minutes to restore them after power-up. The mode is taken
+  // on the start's edge and held to the end, so a change while busy waits for the next start.
+  // WIDE selects the pulse of the second pair of passes.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state  <= IDLE;
-      pass_b <= 1'b0;
-      count  <= '0;
-      sel    <= 1'b1;
-      fire   <= 1'b0;
-      busy   <= STARTUP_CYCLES != 0;
-      zero   <= 1'b1;
+      state    <= IDLE;
+      pass_b   <= 1'b0;
+      two_band <= 1'b0;
+      count    <= '0;
+      sel      <= 1'b1;
+      fire     <= 1'b0;
+      busy     <= STARTUP_CYCLES != 0;
+      zero     <= 1'b1;
+      wide     <= 1'b0;
     end else begin
       fire <= 1'b0;
       case (state)
@@ -104,12 +114,13 @@ module saimp_ctrl #(
             if (startup_count == STARTUP_BITS'(1))
               busy <= 1'b0;
           end else if (start_rise) begin
-            state  <= SETTLE;
-            pass_b <= 1'b0;
-            count  <= '0;
-            sel    <= 1'b0;
-            busy   <= 1'b1;
-            zero   <= 1'b1;
+            state    <= SETTLE;
+            pass_b   <= 1'b0;
+            two_band <= mode_sync[1];
+            count    <= '0;
+            sel      <= 1'b0;
+            busy     <= 1'b1;
+            zero     <= 1'b1;
           end
         end
 
@@ -137,10 +148,17 @@ module saimp_ctrl #(
           count <= count + 1'b1;
           if (count == COUNT_BITS'(GUARD_CYCLES - 1)) begin
             count <= '0;
-            if (pass_b) begin
+            if (pass_b && two_band && !wide) begin
+              state  <= SETTLE;
+              pass_b <= 1'b0;
+              sel    <= 1'b0;
+              zero   <= 1'b1;
+              wide   <= 1'b1;
+            end else if (pass_b) begin
               state <= IDLE;
               busy  <= 1'b0;
               zero  <= 1'b1;
+              wide  <= 1'b0;
             end else begin
               state  <= SETTLE;
               pass_b <= 1'b1;

@@ -34,15 +34,17 @@ module saimp_ctrl_tb;
   logic       start;
   logic       trim_load;
   logic [4:0] trim_in;
+  logic       mode;
   wire        sel;
   wire  [4:0] trim;
   wire        fire;
   wire        busy;
   wire        zero;
+  wire        wide;
 
   saimp_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .trim_load(trim_load), .trim_in(trim_in),
-    .sel(sel), .trim(trim), .fire(fire), .busy(busy), .zero(zero)
+    .clk(clk), .rst_n(rst_n), .start(start), .trim_load(trim_load), .trim_in(trim_in), .mode(mode),
+    .sel(sel), .trim(trim), .fire(fire), .busy(busy), .zero(zero), .wide(wide)
   );
 
   always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -73,43 +75,72 @@ module saimp_ctrl_tb;
   // expected outputs, checked after every clock edge
   bit   watching = 0;
   int   acquisition_edge = -1;
+  bit   acquisition_two_band = 0;
   int   busy_until = 0;
   int   trim_edge = 0;
   logic [4:0] trim_old = 5'd16;
   logic [4:0] trim_new = 5'd16;
   int   cycle;
   int   phase;
-  logic want_sel, want_zero, want_fire, want_busy;
+  logic want_sel, want_zero, want_fire, want_busy, want_wide;
   logic [4:0] want_trim;
+
+  // FIREs of the running acquisition, cycles from its first edge, with WIDE at each
+  int   fire_cycles[$];
+  logic fire_wide[$];
 
   always @(negedge clk) begin
     if (watching && acquisition_edge != PENDING && trim_edge != PENDING) begin
       want_sel  = 1'b1;
       want_zero = 1'b1;
       want_fire = 1'b0;
+      want_wide = 1'b0;
       want_busy = edge_count < busy_until;
       cycle = edge_count - acquisition_edge;
-      if (acquisition_edge >= 0 && cycle >= 0 && cycle < 2 * PASS_CYCLES) begin
+      if (acquisition_edge >= 0 && cycle >= 0
+          && cycle < (acquisition_two_band ? 4 : 2) * PASS_CYCLES) begin
         phase     = cycle % PASS_CYCLES;
-        want_sel  = cycle >= PASS_CYCLES;
+        want_sel  = (cycle / PASS_CYCLES) % 2 == 1;
         want_zero = phase < ZERO_CYCLES;
         want_fire = phase == WAIT_CYCLES;
+        want_wide = cycle >= 2 * PASS_CYCLES;
         want_busy = 1'b1;
       end
       want_trim = edge_count >= trim_edge ? trim_new : trim_old;
-      if ({sel, zero, fire, busy, trim} === {want_sel, want_zero, want_fire, want_busy, want_trim})
+      if ({sel, zero, fire, busy, wide, trim}
+          === {want_sel, want_zero, want_fire, want_busy, want_wide, want_trim})
         checks++;
       else
-        check(1'b0, $sformatf("edge %0d: sel %b zero %b fire %b busy %b trim %0d, expected %b %b %b %b %0d",
-                              edge_count, sel, zero, fire, busy, trim, want_sel, want_zero, want_fire,
-                              want_busy, want_trim));
+        check(1'b0, $sformatf({"edge %0d: sel %b zero %b fire %b busy %b wide %b trim %0d, ",
+                               "expected %b %b %b %b %b %0d"},
+                              edge_count, sel, zero, fire, busy, wide, trim, want_sel, want_zero, want_fire,
+                              want_busy, want_wide, want_trim));
+      if (acquisition_edge >= 0 && fire === 1'b1) begin
+        fire_cycles.push_back(edge_count - acquisition_edge);
+        fire_wide.push_back(wide);
+      end
     end
   end
 
-  // outputs in reset: PASS high, reset trim code, ZERO closed, BUSY through the start-up wait
+  // outputs in reset: PASS high, reset trim code, ZERO closed, BUSY through the start-up wait, WIDE low
   task automatic check_reset_values(input string where);
-    check({sel, trim, zero, fire, busy} === {1'b1, 5'd16, 1'b1, 1'b0, 1'b1},
-          $sformatf("%s: sel %b trim %0d zero %b fire %b busy %b", where, sel, trim, zero, fire, busy));
+    check({sel, trim, zero, fire, busy, wide} === {1'b1, 5'd16, 1'b1, 1'b0, 1'b1, 1'b0},
+          $sformatf("%s: sel %b trim %0d zero %b fire %b busy %b wide %b", where, sel, trim, zero, fire, busy,
+                    wide));
+  endtask
+
+  // FIREs of the last acquisition at the designed cycles, WIDE high at those of the wide passes
+  task automatic check_fires(input bit two_band);
+    int passes;
+    passes = two_band ? 4 : 2;
+    check(fire_cycles.size() == passes, $sformatf("%0d FIREs, expected %0d", fire_cycles.size(), passes));
+    foreach (fire_cycles[index]) begin
+      check(fire_cycles[index] == WAIT_CYCLES + index * PASS_CYCLES,
+            $sformatf("FIRE %0d at cycle %0d, expected %0d", index + 1, fire_cycles[index],
+                      WAIT_CYCLES + index * PASS_CYCLES));
+      check(fire_wide[index] === (two_band && index >= 2),
+            $sformatf("WIDE %b at FIRE %0d", fire_wide[index], index + 1));
+    end
   endtask
 
   // wait until an absolute time
@@ -160,13 +191,22 @@ module saimp_ctrl_tb;
 
   // START rising at a given time, held for a number of cycles, then the acquisition checked
   task automatic acquire(input real when, input int held_cycles);
+    acquire_band(when, held_cycles, 1'b0);
+  endtask
+
+  // the same with MODE set before START, four passes when it is high
+  task automatic acquire_band(input real when, input int held_cycles, input bit two_band);
     int designed;
     int seen;
     bit loose;
     designed = sampling_edge(when) + SYNC_CYCLES;
     loose = near_edge(when);
+    mode = two_band;
     to_time(when);
     start = 1'b1;
+    acquisition_two_band = two_band;
+    fire_cycles.delete();
+    fire_wide.delete();
     acquisition_edge = loose ? PENDING : designed;
     if (loose) begin
       settle_edge(designed, 1'b1, seen);
@@ -178,10 +218,11 @@ module saimp_ctrl_tb;
         start = 1'b0;
       end
       begin
-        wait (edge_count >= acquisition_edge + 2 * PASS_CYCLES + 4);
+        wait (edge_count >= acquisition_edge + (two_band ? 4 : 2) * PASS_CYCLES + 4);
         @(negedge clk);
       end
     join
+    check_fires(two_band);
   endtask
 
   // TRIM_LOAD rising at a given time with a code, TRIM_IN held for four cycles
@@ -303,6 +344,7 @@ module saimp_ctrl_tb;
   initial begin
     rst_n = 1'b1;
     start = 1'b0;
+    mode = 1'b0;
     trim_load = 1'b0;
     trim_in = 5'd0;
     if (!$value$plusargs("out=%s", folder))
@@ -391,6 +433,90 @@ module saimp_ctrl_tb;
     $display("tb: start-up wait of %0d cycles", STARTUP_CYCLES);
     wait (edge_count == busy_until + 10);
     @(negedge clk);
+
+    // two-band acquisition, one near an edge
+    test_name = "two-band";
+    $display("tb: two-band acquisition");
+    acquire_band(edge_time(edge_count + 3) - 20.0, 3, 1'b1);
+    wait_edges(100);
+    test_name = "two-band, START at 1.000 ns from an edge";
+    acquire_band(edge_time(edge_count + 4) + 1.0, 3, 1'b1);
+    wait_edges(10);
+
+    // MODE changed while busy, taken at the next START only
+    test_name = "MODE raised while busy";
+    $display("tb: MODE changed while busy");
+    fork
+      acquire_band(edge_time(edge_count + 3) - 25.0, 3, 1'b0);
+      begin
+        wait_edges(SYNC_CYCLES + WAIT_CYCLES + 10);
+        mode = 1'b1;
+      end
+    join
+    wait_edges(50);
+    test_name = "MODE lowered while busy";
+    fork
+      acquire_band(edge_time(edge_count + 3) - 25.0, 3, 1'b1);
+      begin
+        wait_edges(SYNC_CYCLES + PASS_CYCLES + 10);
+        mode = 1'b0;
+        wait_edges(2 * PASS_CYCLES);
+        mode = 1'b1;
+      end
+    join
+    wait_edges(50);
+
+    // MODE needs to be held only until the clock that samples START
+    test_name = "MODE lowered one cycle after START";
+    when = edge_time(edge_count + 3) - 20.0;
+    fork
+      acquire_band(when, 3, 1'b1);
+      begin
+        to_time(when + CLOCK_PERIOD);
+        mode = 1'b0;
+      end
+    join
+    wait_edges(50);
+
+    // START held across a whole two-band acquisition
+    test_name = "START held, two-band";
+    $display("tb: START held across a two-band acquisition");
+    acquire_band(edge_time(edge_count + 3) - 30.0, 4 * PASS_CYCLES + 400, 1'b1);
+    wait_edges(2 * PASS_CYCLES);
+
+    // reset in the middle of a wide pass, with SEL low and WIDE high
+    test_name = "reset in a wide pass";
+    $display("tb: reset in the middle of a wide pass");
+    when = edge_time(edge_count + 3) - 30.0;
+    mode = 1'b1;
+    to_time(when);
+    start = 1'b1;
+    acquisition_two_band = 1;
+    acquisition_edge = sampling_edge(when) + SYNC_CYCLES;
+    wait_edges(3);
+    start = 1'b0;
+    wait (edge_count == acquisition_edge + 2 * PASS_CYCLES + WAIT_CYCLES + 100);
+    @(negedge clk);
+    check(sel === 1'b0 && wide === 1'b1, $sformatf("before the reset: sel %b wide %b", sel, wide));
+    #5;
+    watching = 0;
+    rst_n = 1'b0;
+    #10;
+    check_reset_values("10 ns after RST_N fell in a wide pass");
+    repeat (3) begin
+      @(negedge clk);
+      check_reset_values("in reset");
+    end
+    mode = 1'b0;
+    acquisition_two_band = 0;
+    release_reset();
+    $display("tb: start-up wait of %0d cycles", STARTUP_CYCLES);
+    wait (edge_count == busy_until + 10);
+    @(negedge clk);
+    test_name = "two-band after reset";
+    acquire_band(edge_time(edge_count + 3) - 20.0, 3, 1'b1);
+    wait_edges(10);
+    mode = 1'b0;
 
 `ifndef NO_MODEL
     // measurement through the model, open pads then the antenna

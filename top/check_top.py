@@ -20,7 +20,7 @@ RESET_RELEASE = 1e-6
 STOP = 4e-6
 OUT_LEVEL = (0.6, 1.1)
 OUT_DRIFT = 5e-3
-NODES = ["pass", "busy", "fire", "out", "xtop.zero", *(f"xtop.trim{bit}" for bit in range(5))]
+NODES = ["pass", "busy", "fire", "wide", "out", "xtop.zero", *(f"xtop.trim{bit}" for bit in range(5))]
 
 
 class TopError(RuntimeError):
@@ -64,10 +64,11 @@ def deck(folder):
              f"VRST rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.5e-9} {{vdd}})",
              "VSTART start 0 0",
              "VLOAD trim_load 0 0",
+             "VMODE mode 0 0",
              *(f"VTI{bit} trim_in{bit} 0 0" for bit in range(5)),
              "",
              "XTOP vdd 0 vin vcm vref ant out clk rst_n start trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 "
-             "trim_load fire pass busy saimp",
+             "trim_load mode fire pass busy wide saimp",
              "",
              ".control",
              "save " + " ".join(f"v({name})" for name in NODES),
@@ -108,10 +109,10 @@ def main():
         code = sum(int(levels[f"xtop.trim{bit}"][0] > VDD / 2) << bit for bit in range(5))
         out_low, out_high = levels["out"]
         say(f"{label}: PASS {levels['pass'][0]:.3f} V, BUSY {levels['busy'][0]:.3f} V, "
-            f"FIRE at most {levels['fire'][1]:.3f} V, ZERO {levels['xtop.zero'][0]:.3f} V, trim code {code}, "
-            f"OUT {out_low:.4f} to {out_high:.4f} V")
+            f"FIRE at most {levels['fire'][1]:.3f} V, WIDE at most {levels['wide'][1]:.3f} V, "
+            f"ZERO {levels['xtop.zero'][0]:.3f} V, trim code {code}, OUT {out_low:.4f} to {out_high:.4f} V")
         held = [levels["pass"][0] > 0.9 * VDD, levels["busy"][0] > 0.9 * VDD, levels["fire"][1] < 0.1 * VDD,
-                levels["xtop.zero"][0] > 0.9 * VDD, code == 16]
+                levels["wide"][1] < 0.1 * VDD, levels["xtop.zero"][0] > 0.9 * VDD, code == 16]
         held += [all(levels[f"xtop.trim{bit}"][0] > 0.9 * VDD or levels[f"xtop.trim{bit}"][1] < 0.1 * VDD
                      for bit in range(5))]
         if label == "idle":

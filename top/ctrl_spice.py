@@ -13,7 +13,8 @@ KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs
 
 # subcircuit ports, in the order that top/saimp.spice uses
 PORTS = ["clk", "rst_n", "start", "trim_load", "trim_in[0]", "trim_in[1]", "trim_in[2]", "trim_in[3]",
-         "trim_in[4]", "sel", "trim[0]", "trim[1]", "trim[2]", "trim[3]", "trim[4]", "fire", "busy", "zero"]
+         "trim_in[4]", "mode", "sel", "trim[0]", "trim[1]", "trim[2]", "trim[3]", "trim[4]", "fire", "busy",
+         "zero", "wide"]
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 
