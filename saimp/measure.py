@@ -12,6 +12,14 @@ RECORD_SECONDS = 20e-6
 BASELINE_SECONDS = 8e-6
 MIN_RECORD_SAMPLES = 64
 
+# two-band acquisition
+# The wide pulse (tau 200 ns) outweighs the narrow one (tau 20 ns, 50 mV) at every bin below 1 MHz
+# for any wide V0 above 1.01 mV, so the crossover stays fixed while the host lowers the wide V0.
+CROSSOVER_HZ = 1e6
+# Subtractor and buffer gain 1% below rest at 83 mV below OUT's rest, ff_hot (benches/subtractor_range.sp)
+LINEAR_LIMIT = 0.075
+TWO_BAND_RECORDS = ("narrow A", "narrow B", "wide A", "wide B")
+
 
 class RecordError(ValueError):
     """A record that can't be measured."""
@@ -138,6 +146,51 @@ def divide(pass_a, pass_b, fire_a, fire_b, **window):
     with np.errstate(divide="ignore", invalid="ignore"):
         ratio = spec_b / spec_a
     return freq, zf_nominal(freq) * ratio
+
+
+@dataclasses.dataclass(frozen=True)
+class TwoBand:
+    """Impedance of a two-band acquisition, each bin from the band named in from_wide."""
+
+    freq: np.ndarray
+    z: np.ndarray
+    from_wide: np.ndarray
+    clipped: bool
+    clipped_records: tuple
+    excursions: dict
+
+
+def divide_two_band(records, fires, **window):
+    """Z from the narrow A, narrow B, wide A and wide B records, each (time, volts), and their FIREs."""
+    if len(records) != len(TWO_BAND_RECORDS) or len(fires) != len(TWO_BAND_RECORDS):
+        raise RecordError(f"{len(records)} records and {len(fires)} FIRE times, expected 4 of each")
+
+    # wide records' largest excursion from their baseline
+    excursions = {}
+    for name, record, fire in list(zip(TWO_BAND_RECORDS, records, fires))[2:]:
+        try:
+            _, volts = baseline_removed(*record, fire, **window)
+        except RecordError as error:
+            raise RecordError(f"{name}: {error}") from None
+        excursions[name] = float(np.max(np.abs(volts)))
+    clipped_records = tuple(name for name, excursion in excursions.items() if excursion > LINEAR_LIMIT)
+
+    # each band divided on its own
+    bands = []
+    for first in (0, 2):
+        try:
+            bands.append(divide(records[first], records[first + 1], fires[first], fires[first + 1], **window))
+        except RecordError as error:
+            pair = " and ".join(TWO_BAND_RECORDS[first:first + 2])
+            raise RecordError(f"{pair}: {error}") from None
+    (freq, z_narrow), (freq_wide, z_wide) = bands
+    if not np.array_equal(freq, freq_wide):
+        raise RecordError("the narrow and wide bands have different bins")
+
+    # low bins from the wide band unless a wide record left the linear range
+    from_wide = (freq < CROSSOVER_HZ) & (not clipped_records)
+    z = np.where(from_wide, z_wide, z_narrow)
+    return TwoBand(freq, z, from_wide, bool(clipped_records), clipped_records, excursions)
 
 
 def at_frequency(freq, values, target):
