@@ -12,8 +12,8 @@ import numpy as np
 from saimp import measure, trim
 from saimp.acquisition import (  # noqa: F401
     BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
-    REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_SETTLE, SINE_ZERO_RELEASE, START_AT,
-    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, fire_times)
+    REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_MAX_STEP, SINE_PERIODS, SINE_ZERO_RELEASE, START_AT,
+    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, fire_times, sine_settle)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -155,6 +155,7 @@ def check_temperature(log, temp, deck):
 
 def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag="", report=None):
     """Admittance read at one tone with the select held in each pass."""
+    settle = sine_settle(load)
     results = {}
     ap_read = {}
     for sel in (0, 1):
@@ -170,7 +171,7 @@ def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag
                   "RIN vin_src vin 50",
                   "",
                   ".control",
-                  f"tran 1n {SINE_SETTLE + SINE_PERIODS / freq:.4e} 0 2n",
+                  f"tran 1n {settle + SINE_PERIODS / freq:.4e} 0 {SINE_MAX_STEP:.4e}",
                   f"wrdata {name}.txt v(out) v(xafe.xsub.ap)",
                   ".endc",
                   ".end"]
@@ -179,8 +180,8 @@ def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag
         log = run(deck, conditions.folder / f"{name}.log")
         check_temperature(log, temp, deck.name)
         columns = read_columns(conditions.folder / f"{name}.txt", ["out", "ap"])
-        results[sel] = measure.tone(columns["time"], columns["out"], freq, SINE_SETTLE, SINE_PERIODS)
-        ap_read[sel] = float(np.mean(columns["ap"][columns["time"] >= SINE_SETTLE]))
+        results[sel] = measure.tone(columns["time"], columns["out"], freq, settle, SINE_PERIODS)
+        ap_read[sel] = float(np.mean(columns["ap"][columns["time"] >= settle]))
     if report:
         report(f"read {load} at code {code}: AP {ap_read[0]:.4f} V in pass A, {ap_read[1]:.4f} V in pass B")
     z = measure.zf_nominal(freq) * results[1] / results[0]

@@ -10,8 +10,8 @@ import numpy as np
 from saimp import measure, trim as trim_search
 from saimp.acquisition import (  # noqa: F401
     BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
-    REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_SETTLE, SINE_ZERO_RELEASE, START_AT,
-    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, fire_times)
+    REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_ZERO_RELEASE, START_AT,
+    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, fire_times, sine_settle)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/saimp_model_tb.sv", ROOT / "model/saimp_afe_model.sv", ROOT / "rtl/saimp_ctrl.sv"]
@@ -125,7 +125,8 @@ def sine_read(binary, params_path, load, code, antenna, folder, freq=1e6):
     """Admittance read at one tone with the select held in each pass."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    stop = (SINE_SETTLE + SINE_PERIODS / freq) * 1e9
+    settle = sine_settle(load)
+    stop = (settle + SINE_PERIODS / freq) * 1e9
     results = {}
     for sel in (0, 1):
         record = folder / f"model_read_{load}_{code:02d}_sel{sel}.txt"
@@ -133,7 +134,7 @@ def sine_read(binary, params_path, load, code, antenna, folder, freq=1e6):
                       ["+mode=sine", f"+sel={sel}", f"+code={code}", f"+freq={freq:.10e}",
                        f"+amplitude={SINE_AMPLITUDE:.10e}", f"+stop_ns={stop:.6f}",
                        *load_arguments(load, antenna)])
-        results[sel] = measure.tone(columns["time"], columns["out"], freq, SINE_SETTLE, SINE_PERIODS)
+        results[sel] = measure.tone(columns["time"], columns["out"], freq, settle, SINE_PERIODS)
     z = measure.zf_nominal(freq) * results[1] / results[0]
     return complex(1.0 / z)
 

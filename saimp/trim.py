@@ -8,6 +8,11 @@ CODES = range(32)
 UNIT_NOMINAL = 103.2e-15
 CF_AT_ZERO = 8.4e-12
 
+# A code whose residual is below this fraction of the measured step is kept without reading its
+# neighbour, because that neighbour lies at least 0.65 of a step from zero. The unit steps of the
+# landed array agree within 0.5%, so the margin covers a step 30% short of the secant slope.
+DECISIVE_FRACTION = 0.35
+
 
 class TrimError(RuntimeError):
     """A trim that could not finish."""
@@ -81,17 +86,21 @@ def search(read, y_ref, start=RESET_CODE, slope_pct=None):
             raise TrimError(f"no slope between codes {start} and {first}")
         estimate = first - residuals[first] / slope
     else:
-        estimate = start - residuals[start] / slope_pct
+        slope = slope_pct
+        estimate = start - residuals[start] / slope
     if not math.isfinite(estimate):
         raise TrimError("secant step gave no code")
 
-    # codes on either side of zero
-    low = clamp(math.floor(estimate))
-    high = clamp(low + 1)
-    for code in (low, high):
-        if code not in residuals:
-            residuals[code] = residual(code, take("ref", code))
-    best = min((low, high), key=lambda code: abs(residuals[code]))
+    # nearest code, then its neighbour across zero unless the step to it is plainly the larger
+    best = clamp(int(round(estimate)))
+    if best not in residuals:
+        residuals[best] = residual(best, take("ref", best))
+    if abs(residuals[best]) > DECISIVE_FRACTION * abs(slope):
+        crossing = best - residuals[best] / slope
+        other = clamp(best + (1 if crossing > best else -1))
+        if other not in residuals:
+            residuals[other] = residual(other, take("ref", other))
+        best = min((best, other), key=lambda code: abs(residuals[code]))
 
     # open pads again at the kept code
     y_open = take("open", best)

@@ -54,6 +54,14 @@ def test_search_from_twelve_codes_away_in_both_directions():
         assert trim.search(read, Y_REF).code == int(zero_at)
 
 
+@pytest.mark.parametrize("zero_at, distinct", [(9.2, 4), (9.45, 5)])
+def test_search_reads_the_neighbour_only_when_close(zero_at, distinct):
+    read, residual, _, calls = linear_channel(1.0, zero_at, 0.0, 0.0)
+    result = trim.search(read, Y_REF)
+    assert result.code == min(trim.CODES, key=lambda code: abs(residual(code)))
+    assert len(set(calls)) == distinct
+
+
 def test_search_rejects_a_dead_read():
     with pytest.raises(trim.TrimError):
         trim.search(lambda load, code: 0j, Y_REF)
