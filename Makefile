@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
+VENV := build/venv
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIGNOFF ?= signoff
@@ -16,10 +17,17 @@ ANTENNA := SAIMP_C0=$(C0) SAIMP_PLASMA_HZ=$(PLASMA_HZ) SAIMP_COLLISION=$(COLLISI
 .PHONY: sim trim test unit signoff plots cases clean
 .PHONY: layout drc lvs pex layout-plots
 
-# Python packages the measurement code imports
+# The benches that signoff starts as python3 find the virtual environment first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# Python packages the measurement code imports, in a virtual environment because the
+# distribution's own python3 refuses pip
 build/.packages: requirements.txt
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	mkdir -p build && touch $@
+	python3 -c "import ensurepip" 2>/dev/null || { apt-get update -qq && apt-get install -y -qq python3-venv; }
+	mkdir -p build
+	[ -x $(VENV)/bin/python3 ] || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # trim and one acquisition at one corner
 sim: build/.packages layout
