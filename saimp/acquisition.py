@@ -26,7 +26,7 @@ SINE_AMPLITUDE = 50e-3
 SINE_ZERO_RELEASE = 2e-6  # the controller's ZERO hold after a SEL edge
 SINE_SETTLE = 4e-6  # ZERO release plus two Rf Cf constants leaves the pads and reference within 0.005%
 SINE_SETTLE_ANTENNA = 12e-6  # eight L/R constants of the bench antenna's ring (1.5 us), within 0.002%
-SINE_PERIODS = 4  # a line fitted alongside takes up the slow drift, so four read within 0.004% of eight
+SINE_PERIODS = 4  # a line fitted alongside takes up the slow drift, so four read within 0.002% of eight
 SINE_MAX_STEP = 10e-9  # 100 points a period reads the pads and reference within 0.001% of 2 ns steps
 
 # board
