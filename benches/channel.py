@@ -229,6 +229,8 @@ def band_rows(result, calibration, columns, conditions, antenna, suffix=""):
     if two_band.clipped:
         say(f"wide records {', '.join(two_band.clipped_records)} left the subtractor's linear range; "
             "every bin comes from the narrow band")
+    say("OUT from its baseline in the wide passes: " + ", ".join(
+        f"{name} {low * 1e3:+.1f} to {high * 1e3:+.1f} mV" for name, (low, high) in two_band.excursions.items()))
     figure(f"wide_clipped{suffix}", float(two_band.clipped))
     if not suffix:
         for mhz in BAND_MHZ:
@@ -236,7 +238,7 @@ def band_rows(result, calibration, columns, conditions, antenna, suffix=""):
             figure(f"z_error_{str(mhz).replace('.', 'p')}mhz_pct", errors[index])
     worst = int(np.argmax(np.abs(errors)))
     worst_phase = int(np.argmax(np.abs(phases)))
-    say(f"worst |Z| error over the band{suffix and ' of the ' + suffix[1:] + ' plasma'} {errors[worst]:+.3f}% at "
+    say(f"worst |Z| error over the band{plasma_label(antenna) if suffix else ''} {errors[worst]:+.3f}% at "
         f"{freq[worst] / 1e6:g} MHz, worst phase error {phases[worst_phase]:+.3f} deg at {freq[worst_phase] / 1e6:g} MHz")
     figure(f"z_error_band_worst{suffix}_pct", errors[worst])
     figure(f"phase_error_band_worst{suffix}_deg", phases[worst_phase])
@@ -248,6 +250,10 @@ def band_rows(result, calibration, columns, conditions, antenna, suffix=""):
             _, off_errors, _, _ = band_errors(result, calibration, columns, antenna,
                                               conditions.temp + sign * DIE_TEMPERATURE_ERROR)
             figure(f"z_error_band_worst_tdie_{name}_pct", off_errors[int(np.argmax(np.abs(off_errors)))])
+
+
+def plasma_label(antenna):
+    return f" with a {antenna.plasma_hz / 1e6:g} MHz plasma"
 
 
 def band_acquisitions(conditions, code, antenna):
@@ -263,8 +269,7 @@ def band_acquisitions(conditions, code, antenna):
         futures = {}
         for suffix, load in antennas.items():
             v0_wide = channel.wide_v0(load.plasma_hz)
-            say(f"two-band acquisition{suffix and ' of the ' + suffix[1:] + ' plasma'} at code {code}, "
-                f"wide V0 {v0_wide * 1e3:.2f} mV")
+            say(f"two-band acquisition{plasma_label(load) if suffix else ''} at code {code}, wide V0 {v0_wide * 1e3:.2f} mV")
             futures[suffix] = pool.submit(channel.acquisition, conditions, code, load, tag=f"acq{suffix}",
                                           passes=4, wide_v0=v0_wide, played_back=bool(suffix))
         return {suffix: (antennas[suffix], future.result()) for suffix, future in futures.items()}

@@ -13,7 +13,8 @@ from saimp import measure, trim
 from saimp.acquisition import (  # noqa: F401
     BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
     REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_MAX_STEP, SINE_PERIODS, SINE_ZERO_RELEASE, START_AT,
-    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, WIDE_V0, ZERO_CYCLES, fire_times, sine_settle)
+    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, WIDE_V0, ZERO_CYCLES, fire_times, sine_settle,
+    wide_v0)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

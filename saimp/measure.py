@@ -16,8 +16,9 @@ MIN_RECORD_SAMPLES = 64
 # The wide pulse (tau 200 ns) outweighs the narrow one (tau 20 ns, 50 mV) at every bin below 1 MHz
 # for any wide V0 above 1.01 mV, so the crossover stays fixed while the host lowers the wide V0.
 CROSSOVER_HZ = 1e6
-# Subtractor and buffer gain 1% below rest at 83 mV below OUT's rest, ff_hot (benches/subtractor_range.sp)
-LINEAR_LIMIT = 0.075
+# Subtractor and buffer gain 1% below rest at 83 mV below OUT's rest (ff_hot) and 413 mV above it
+# (ss_cold), from benches/subtractor_range.sp
+LINEAR_RANGE = (-0.075, 0.375)
 TWO_BAND_RECORDS = ("narrow A", "narrow B", "wide A", "wide B")
 
 
@@ -172,8 +173,9 @@ def divide_two_band(records, fires, **window):
             _, volts = baseline_removed(*record, fire, **window)
         except RecordError as error:
             raise RecordError(f"{name}: {error}") from None
-        excursions[name] = float(np.max(np.abs(volts)))
-    clipped_records = tuple(name for name, excursion in excursions.items() if excursion > LINEAR_LIMIT)
+        excursions[name] = (float(np.min(volts)), float(np.max(volts)))
+    clipped_records = tuple(name for name, (low, high) in excursions.items()
+                            if low < LINEAR_RANGE[0] or high > LINEAR_RANGE[1])
 
     # each band divided on its own
     bands = []

@@ -52,8 +52,10 @@ def test_bins_below_1_mhz_come_from_the_wide_band():
 def test_wide_excursions_are_reported():
     result = two_band(*NARROW, *WIDE)
     assert set(result.excursions) == {"wide A", "wide B"}
-    assert 0.05 < result.excursions["wide A"] < measure.LINEAR_LIMIT
-    assert 0.05 < result.excursions["wide B"] < measure.LINEAR_LIMIT
+    low, high = measure.LINEAR_RANGE
+    for name in ("wide A", "wide B"):
+        least, most = result.excursions[name]
+        assert low < least < 0 < 0.04 < most < high
 
 
 def test_clipped_wide_record_is_flagged_and_the_narrow_band_used():
@@ -62,16 +64,23 @@ def test_clipped_wide_record_is_flagged_and_the_narrow_band_used():
     _, z_narrow = measure.divide(narrow_a, narrow_b, *FIRES[:2])
     assert result.clipped
     assert result.clipped_records == ("wide A",)
-    assert result.excursions["wide A"] > measure.LINEAR_LIMIT
-    assert result.excursions["wide B"] < measure.LINEAR_LIMIT
+    low, high = measure.LINEAR_RANGE
+    least, most = result.excursions["wide A"]
+    assert least < low and most > high
+    least, most = result.excursions["wide B"]
+    assert low < least and most < high
     assert not result.from_wide.any()
     assert np.array_equal(result.z, z_narrow)
 
 
-def test_wide_record_just_inside_the_range_is_not_flagged():
+@pytest.mark.parametrize("side", [0, 1])
+def test_wide_record_just_inside_the_range_is_not_flagged(side):
     narrow_a, narrow_b, wide_a, wide_b = load(*NARROW, *WIDE)
     time, volts = wide_a
-    scale = 0.99 * measure.LINEAR_LIMIT / two_band(*NARROW, *WIDE).excursions["wide A"]
+    # wide A swings mostly above its baseline, so a sign flip puts its larger side below
+    volts = volts if side else -volts
+    least, most = measure.divide_two_band([narrow_a, narrow_b, (time, volts), wide_b], FIRES).excursions["wide A"]
+    scale = 0.99 * min(measure.LINEAR_RANGE[0] / least, measure.LINEAR_RANGE[1] / most)
     result = measure.divide_two_band([narrow_a, narrow_b, (time, volts * scale), wide_b], FIRES)
     assert not result.clipped
     result = measure.divide_two_band([narrow_a, narrow_b, (time, volts * scale * 1.03), wide_b], FIRES)
