@@ -1,5 +1,6 @@
 """Channel decks: trim reads and the acquisition"""
 
+import cmath
 import dataclasses
 import math
 import os
@@ -9,7 +10,7 @@ import subprocess
 
 import numpy as np
 
-from saimp import measure, trim
+from saimp import measure, trim, zf
 from saimp.acquisition import (  # noqa: F401
     BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
     REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_SETTLE, SINE_ZERO_RELEASE, START_AT,
@@ -23,6 +24,13 @@ FIRE_TOLERANCE = 1e-9
 WINDOW_SHIFT = 20e-9
 PAD_CAP = 2e-12
 ADC_CAP = 5e-12
+
+# feedback calibration tones, read together at the kept code beside the trim's 1 MHz reads
+EXTRA_TONES = (0.2e6, 10e6)
+TONE_AMPLITUDE = 25e-3
+TONE_SETTLE = 6e-6
+TONE_WINDOW = 5e-6
+TONE_STEP = "2n"
 
 # digital pins driven through kit buffers, in instance order
 BUFFERED = ["sel", "trim0", "trim1", "trim2", "trim3", "trim4", "fire", "busy", "zero"]
@@ -153,38 +161,65 @@ def check_temperature(log, temp, deck):
         raise ChannelError(f"{deck}: analysis ran at TEMP {seen}, expected {temp}")
 
 
+def held_read(conditions, name, load, code, sel, antenna, vdd, temp, source, stop, step="2n"):
+    """Run one read with SEL, TRIM and FIRE held and the tone SOURCE lines driving VIN."""
+    lines = common(conditions, vdd, temp, load, antenna)
+    levels = {"sel": sel, "fire": 0, "busy": 0}
+    levels |= {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
+    lines += ["", "* held logic levels, ZERO released after the operating point as the controller does"]
+    lines += [f"VD{name_} d{name_} 0 {'{vdd}' if levels[name_] else 0}" for name_ in BUFFERED if name_ != "zero"]
+    lines += [f"VDzero dzero 0 pwl(0 {{vdd}} {SINE_ZERO_RELEASE} {{vdd}} {SINE_ZERO_RELEASE + EDGE} 0)"]
+    lines += ["", *source,
+              "RIN vin_src vin 50",
+              "",
+              ".control",
+              f"tran 1n {stop:.4e} 0 {step}",
+              f"wrdata {name}.txt v(out) v(xafe.xsub.ap)",
+              ".endc",
+              ".end"]
+    deck = conditions.folder / f"{name}.sp"
+    deck.write_text(f"saimp trim read {name}\n" + "\n".join(lines) + "\n")
+    log = run(deck, conditions.folder / f"{name}.log")
+    check_temperature(log, temp, deck.name)
+    return read_columns(conditions.folder / f"{name}.txt", ["out", "ap"])
+
+
 def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag="", report=None):
     """Admittance read at one tone with the select held in each pass."""
     results = {}
     ap_read = {}
     for sel in (0, 1):
         name = f"read_{tag}{load}_{code:02d}_sel{sel}"
-        lines = common(conditions, vdd, temp, load, antenna)
-        levels = {"sel": sel, "fire": 0, "busy": 0}
-        levels |= {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
-        lines += ["", "* held logic levels, ZERO released after the operating point as the controller does"]
-        lines += [f"VD{name_} d{name_} 0 {'{vdd}' if levels[name_] else 0}" for name_ in BUFFERED if name_ != "zero"]
-        lines += [f"VDzero dzero 0 pwl(0 {{vdd}} {SINE_ZERO_RELEASE} {{vdd}} {SINE_ZERO_RELEASE + EDGE} 0)"]
-        lines += ["", "* tone behind 50 Ohm",
-                  f"VINS vin_src 0 sin({{vdd/2}} {SINE_AMPLITUDE} {freq})",
-                  "RIN vin_src vin 50",
-                  "",
-                  ".control",
-                  f"tran 1n {SINE_SETTLE + SINE_PERIODS / freq:.4e} 0 2n",
-                  f"wrdata {name}.txt v(out) v(xafe.xsub.ap)",
-                  ".endc",
-                  ".end"]
-        deck = conditions.folder / f"{name}.sp"
-        deck.write_text(f"saimp trim read {name}\n" + "\n".join(lines) + "\n")
-        log = run(deck, conditions.folder / f"{name}.log")
-        check_temperature(log, temp, deck.name)
-        columns = read_columns(conditions.folder / f"{name}.txt", ["out", "ap"])
+        source = ["* tone behind 50 Ohm", f"VINS vin_src 0 sin({{vdd/2}} {SINE_AMPLITUDE} {freq})"]
+        columns = held_read(conditions, name, load, code, sel, antenna, vdd, temp, source, SINE_SETTLE + SINE_PERIODS / freq)
         results[sel] = measure.tone(columns["time"], columns["out"], freq, SINE_SETTLE, SINE_PERIODS)
         ap_read[sel] = float(np.mean(columns["ap"][columns["time"] >= SINE_SETTLE]))
     if report:
         report(f"read {load} at code {code}: AP {ap_read[0]:.4f} V in pass A, {ap_read[1]:.4f} V in pass B")
     z = measure.zf_nominal(freq) * results[1] / results[0]
     return 1.0 / z
+
+
+def tone_ratios(conditions, load, code, antenna, freqs=EXTRA_TONES, vdd=1.8, temp=27.0, tag="", report=None):
+    """Ratio B/A at several tones read together, with the select held in each pass."""
+    spectra = {}
+    for sel in (0, 1):
+        name = f"tones_{tag}{load}_{code:02d}_sel{sel}"
+        source = ["* tones in series behind 50 Ohm"]
+        for index, freq in enumerate(freqs):
+            high = "vin_src" if index == 0 else f"vin_tone{index}"
+            low = "0" if index == len(freqs) - 1 else f"vin_tone{index + 1}"
+            level = "{vdd/2}" if index == 0 else "0"
+            source.append(f"VINS{index} {high} {low} sin({level} {TONE_AMPLITUDE} {freq})")
+        columns = held_read(conditions, name, load, code, sel, antenna, vdd, temp, source, TONE_SETTLE + TONE_WINDOW,
+                            step=TONE_STEP)
+        spectra[sel] = zf.tones(columns["time"], columns["out"], freqs, TONE_SETTLE, TONE_SETTLE + TONE_WINDOW)
+    ratios = {freq: spectra[1][freq] / spectra[0][freq] for freq in freqs}
+    if report:
+        report(f"tones {load} at code {code}: " + ", ".join(
+            f"B/A {abs(value):.5f} at {math.degrees(cmath.phase(value)):+.3f} deg, {freq / 1e6:g} MHz"
+            for freq, value in ratios.items()))
+    return ratios
 
 
 def trim_channel(conditions, antenna, report=print):
@@ -201,6 +236,45 @@ def trim_channel(conditions, antenna, report=print):
         return value
 
     return trim.search(read, y_ref)
+
+
+def calibrate_feedback(conditions, code, antenna, one_mhz=None, vdd=1.8, temp=27.0, tag="", report=print):
+    """Zf, its delay and the open pads at CODE, from 1 MHz reads and the extra tones.
+
+    ONE_MHZ maps "open" and "ref" to the trim's 1 MHz admittance reads at CODE; without it they are read here.
+    """
+    if one_mhz is None:
+        one_mhz = {load: sine_read(conditions, load, code, antenna, vdd=vdd, temp=temp, tag=tag) for load in ("open", "ref")}
+    if set(one_mhz) != {"open", "ref"}:
+        raise ChannelError(f"1 MHz reads at code {code} are {sorted(one_mhz)}, not open and ref")
+    extra = {load: tone_ratios(conditions, load, code, antenna, vdd=vdd, temp=temp, tag=tag, report=report)
+             for load in ("open", "ref")}
+
+    # a 1 MHz read returns Yf,nom A/B
+    freqs = [1e6, *EXTRA_TONES]
+    ratios = {load: [1.0 / (measure.zf_nominal(1e6) * one_mhz[load]), *(extra[load][f] for f in EXTRA_TONES)]
+              for load in ("open", "ref")}
+    try:
+        calibration = zf.calibrate(freqs, ratios["ref"], ratios["open"], reference_admittance(np.array(freqs)),
+                                   trim_temp=temp)
+    except zf.ZfError as error:
+        raise ChannelError(f"feedback calibration: {error}") from None
+    report(f"Zf at code {code}: Rf {1e-3 / calibration.conductance:.3f} kOhm, Cf "
+           f"{calibration.capacitance * 1e12:.4f} pF, delay {calibration.delay * 1e9:+.4f} ns, fit within "
+           f"{calibration.misfit * 100:.3f}%; open {calibration.open_conductance * 1e6:+.4f} uS, "
+           f"{calibration.open_capacitance * 1e12:.4f} pF, input skew {calibration.skew * 1e9:+.4f} ns")
+    return calibration
+
+
+def kept_reads(result):
+    """The trim's 1 MHz reads at its kept code, by load."""
+    return {load: value for load, code, value in result.reads if code == result.code}
+
+
+def trim_and_calibrate(conditions, antenna, report=print):
+    """The production trim, then the feedback calibration at its kept code."""
+    result = trim_channel(conditions, antenna, report=report)
+    return result, calibrate_feedback(conditions, result.code, antenna, kept_reads(result), report=report)
 
 
 def pulse(t, centre, v0=PULSE_V0):
