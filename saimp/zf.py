@@ -5,6 +5,9 @@ import math
 
 import numpy as np
 
+from saimp.acquisition import BOARD_CAP
+from saimp.measure import zf_nominal
+
 TRIM_TEMP = 27.0
 
 # res_high_po body coefficients (sky130A combined/continuous/models_resistors.spice, rbody_model)
@@ -81,6 +84,15 @@ class Calibration:
     def impedance(self, freq, ratio, temp):
         """Impedance at ANT, less the open pads, for a measured ratio B/A."""
         return 1.0 / self.load(freq, ratio, temp)
+
+
+def antenna_impedance(calibration, freq, divided, temp, board_cap=BOARD_CAP):
+    """Antenna impedance from the divide's Zf,nom B/A, less the open pads and the board capacitor."""
+    freq = np.asarray(freq, dtype=float)
+    if np.any(freq <= 0):
+        raise ZfError("frequencies must be above 0")
+    ratio = np.asarray(divided, dtype=complex) / zf_nominal(freq)
+    return calibration.impedance(freq, ratio, temp) - 1.0 / (2j * np.pi * freq * board_cap)
 
 
 def checked(name, values, size=None):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from saimp import zf
+from saimp import measure, zf
 
 TONES = np.array([0.2e6, 1e6, 10e6])
 G, C, D = 1 / 109.8e3, 10.3e-12, -0.9e-9
@@ -68,6 +68,13 @@ def test_antenna_is_recovered_at_trim_and_at_a_corner():
         y_feedback = (G * zf.rf_ratio(temp) + 1j * w * C) * np.exp(1j * w * D)
         ratio = y_feedback / (y_antenna + open_pads(freq))
         assert result.impedance(freq, ratio, temp) == pytest.approx(1 / y_antenna, rel=1e-8)
+
+    # through the divide's Zf,nom B/A and the board capacitor, read at 125 C
+    board = 1 / (1j * 2 * np.pi * freq * 100e-9)
+    y_feedback = (G * zf.rf_ratio(125.0) + 1j * w * C) * np.exp(1j * w * D)
+    ratio_board = y_feedback / (1 / (1 / y_antenna + board) + open_pads(freq))
+    divided = measure.zf_nominal(freq) * ratio_board
+    assert zf.antenna_impedance(result, freq, divided, 125.0) == pytest.approx(1 / y_antenna, rel=1e-8)
 
     # the wrong temperature is not hidden at 0.1 MHz
     wrong = result.impedance(freq, ratio, 27.0)
