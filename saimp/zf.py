@@ -43,8 +43,8 @@ class Calibration:
     """Zf and the open pads as the channel sees them, at the kept code.
 
     The feedback admittance is (G rho(T) + j w C) exp(j w D). The open admittance is Go + j w Co + w^2 S C,
-    where S is the skew between the subtractor's two inputs in pass A: it reads as -j w S Yf, a conductance
-    that grows with the square of frequency.
+    where S is the skew between the subtractor's two inputs in pass A (negative when the inverting input lags):
+    it reads as -j w S Yf, a conductance that grows with the square of frequency.
     """
 
     conductance: float
