@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import channel_decks as channel  # noqa: E402
-from saimp import measure  # noqa: E402
+from saimp import measure, zf  # noqa: E402
 
 BAND_MHZ = [0.1, 0.2, 0.5, 0.6, 2, 5, 15, 20]
 BAND_LOW = 0.1e6
@@ -93,11 +93,12 @@ def open_subtracted(result, freq, z_read):
     return measure.subtract_open(z_read, y_open) - z_board
 
 
-def band_impedance(result, calibration, freq, z_read, die_temp):
+def band_impedance(calibration, freq, z_read, die_temp):
     """Antenna impedance over the band, with Zf as stored at trim and taken at the die temperature."""
-    if calibration is None:
-        return open_subtracted(result, freq, z_read)
-    raise NotImplementedError
+    try:
+        return zf.antenna_impedance(calibration, freq, z_read, die_temp)
+    except zf.ZfError as error:
+        raise channel.ChannelError(f"band: {error}") from None
 
 
 def phase_deg(value):
@@ -210,22 +211,22 @@ def standard_rows(result, columns, conditions, antenna, passes, played_back=Fals
     figure("excursion_mv", excursion(columns, (fire_a, fire_b)) * 1e3)
 
 
-def band_errors(result, calibration, columns, antenna, die_temp):
+def band_errors(calibration, columns, antenna, die_temp):
     """|Z| and phase errors over the band from the two-band divide, Zf taken at the die temperature."""
     out = (columns["time"], columns["out"])
     two_band = measure.divide_two_band([out] * 4, channel.fire_times(4))
     keep = (two_band.freq >= BAND_LOW - 1.0) & (two_band.freq <= BAND_HIGH + 1.0)
     freq = two_band.freq[keep]
-    z_ant = band_impedance(result, calibration, freq, two_band.z[keep], die_temp)
+    z_ant = band_impedance(calibration, freq, two_band.z[keep], die_temp)
     z_true = antenna.impedance(freq)
     errors = 100.0 * (np.abs(z_ant) / np.abs(z_true) - 1.0)
     phases = np.degrees(np.angle(z_ant / z_true))
     return freq, errors, phases, two_band
 
 
-def band_rows(result, calibration, columns, conditions, antenna, suffix=""):
+def band_rows(calibration, columns, conditions, antenna, suffix=""):
     """The band rows of one antenna: spot errors, the worst over every bin, phase and the wide excursion."""
-    freq, errors, phases, two_band = band_errors(result, calibration, columns, antenna, conditions.temp)
+    freq, errors, phases, two_band = band_errors(calibration, columns, antenna, conditions.temp)
     if two_band.clipped:
         say(f"wide records {', '.join(two_band.clipped_records)} left the subtractor's linear range; "
             "every bin comes from the narrow band")
@@ -247,7 +248,7 @@ def band_rows(result, calibration, columns, conditions, antenna, suffix=""):
     # a die temperature given 5 C off
     if not suffix:
         for sign, name in ((-1, "m5"), (1, "p5")):
-            _, off_errors, _, _ = band_errors(result, calibration, columns, antenna,
+            _, off_errors, _, _ = band_errors(calibration, columns, antenna,
                                               conditions.temp + sign * DIE_TEMPERATURE_ERROR)
             figure(f"z_error_band_worst_tdie_{name}_pct", off_errors[int(np.argmax(np.abs(off_errors)))])
 
@@ -314,9 +315,11 @@ def main():
     passes = 4 if band else 2
     say(f"{'two-band acquisition, four passes' if band else 'mismatch sample: standard acquisition, two passes'}")
 
-    # trim at 27 C and 1.8 V
-    result = channel.trim_channel(conditions, antenna, report=say)
-    calibration = None
+    # trim at 27 C and 1.8 V, with Zf's calibration at the kept code in the band runs
+    if band:
+        result, calibration = channel.trim_and_calibrate(conditions, antenna, report=say)
+    else:
+        result = channel.trim_channel(conditions, antenna, report=say)
     say(f"trim code {result.code}, reference residual {result.residual_pct:+.3f}%")
     figure("trim_code", result.code)
     figure("ref_residual_pct", result.residual_pct)
@@ -343,7 +346,7 @@ def main():
     reads = band_acquisitions(conditions, result.code, antenna)
     standard_rows(result, reads[""][1], conditions, antenna, passes)
     for suffix, (load, columns) in reads.items():
-        band_rows(result, calibration, columns, conditions, load, suffix=f"_{suffix}" if suffix else "")
+        band_rows(calibration, columns, conditions, load, suffix=f"_{suffix}" if suffix else "")
     write_record(conditions, antenna)
 
 
