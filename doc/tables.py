@@ -442,6 +442,9 @@ CROSSING_FIGURES = [
     ("channel", Figure("|Z| error", "z_error", "channel", "within 3%", "%", "+.2f")),
     ("channel", Figure("Trim code", "trim_code", "channel", "3 to 28", "", ".0f")),
     ("channel", Figure("Phase error", "phase_error", "channel", "within 3 deg", "deg", "+.2f")),
+    ("channel", Figure("Band |Z| worst", "z_error_band_worst", "channel", "within 3%", "%", "+.2f")),
+    ("channel", Figure("Band phase worst", "phase_error_band_worst", "channel", "within 3 deg", "deg", "+.2f")),
+    ("channel", Figure("Wide excursion", "wide_excursion", "channel", "at most 300 mV", "mV", ".0f")),
 ]
 
 

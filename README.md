@@ -155,8 +155,10 @@ specification's limits. Its last line decides: only `SIGNOFF PASS` is signed off
 | ANT | inout | VCM | To the antenna through the 100 nF board capacitor |
 | OUT | output | about 0.6 to 1.1 V | To the ADC, 5 pF |
 | CLK, RST_N, START | input | CMOS | 20 MHz clock, reset, acquisition start on a rising edge |
+| MODE | input | CMOS | Two-band acquisition (four passes) when high, taken at START's rising edge |
 | TRIM_IN[4:0], TRIM_LOAD | input | CMOS | Trim code, loaded on a rising edge of its strobe |
 | FIRE, PASS, BUSY | output | CMOS | Pulse trigger, current pass (SEL), acquisition running |
+| WIDE | output | CMOS | Pulse to send at the next FIRE: low for the narrow pulse, high for the wide one |
 
 Release RST_N only once the supply and VCM are valid. BUSY then stays high for 15 ms (300,000
 clocks), while the 100 nF board capacitor charges to VCM through Rf, and START and TRIM_LOAD are
@@ -172,6 +174,13 @@ one clock, records 20 us and holds SEL for 1 us more, so every pass follows a SE
 wait, and no edge falls inside a record. ZERO closes the subtractor's reset switches in reset,
 while idle and for the first 2 us of each wait. A START or TRIM_LOAD while BUSY is ignored, and
 so is a START held high: only its rising edge starts an acquisition.
+
+With MODE high at START's rising edge, one START runs the two-band acquisition: four passes of
+the same timing, narrow A and B, then wide A and B. WIDE rises with the SEL edge that begins the
+third pass and falls with BUSY, so the pulse generator sends the narrow pulse at the first two
+FIREs and the wide pulse at the last two. FIRE rises 400, 1220, 2040 and 2860 cycles after SEL
+first falls. MODE passes a two-flop synchroniser like START, and a change of MODE while BUSY
+waits for the next START. With MODE low the acquisition is the two passes above, cycle for cycle.
 
 START, TRIM_LOAD and RST_N pass two-flop synchronisers. SEL falls two clock edges after the
 first edge that sees START high, and FIRE rises 400 cycles later. The trim register takes TRIM_IN
