@@ -312,3 +312,131 @@ that time after reset.
      - minor
      - The shared acquisition checks the trim pins at the first FIRE against the code it loaded.
      - ``channel`` and ``model`` at every corner.
+
+Review of the specification as built, and of the band plan
+----------------------------------------------------------
+
+The landing that completed the specification was reviewed by reading its netlists, benches, pending
+list and documents and by re-dividing the acquisitions of its clean-clone CI run (commit 00b6ad7),
+and the plan's revision for the band, the drawn front end and power-down was reviewed by hand
+calculation. The numbers below are those of that review, the design review of the plan, sections
+"Review of the specification as built" and "Review of the plan's revision". The figures after the
+fix come from ``signoff sim signoff/saimp.toml channel --corner C --samples 0`` on commit 205aa11's
+channel code, with saimp_driver and saimp_bias extracted and every other block as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - With a plasma frequency of 0 the node between the board capacitor and C0 had no DC path,
+       and ``make sim ... PLASMA_HZ=0`` stopped on a singular matrix.
+     - serious
+     - A bare capacitor gets 1 TOhm to ground, as the reference load has.
+     - ``tests/test_channel_bench.py`` puts a bare capacitor's antenna lines through ngspice's
+       operating point, and the same lines without the leak must fail; ``make sim CORNER=tt
+       C0=3.3p PLASMA_HZ=0`` ran once (README).
+   * - 21
+     - The 20 ns pulse has 2% of its peak at 0.1 MHz, and the channel read -11.8% there at
+       ss_cold.
+     - serious
+     - The two-band acquisition: MODE on the controller runs four passes, the generator sends a
+       Gaussian derivative of tau 200 ns in the last two (WIDE), and the divide takes the bins
+       below 1 MHz from them.
+     - The band rows of ``channel`` at every corner: 0.1 MHz reads -0.08%, -0.14% and -0.09% at
+       tt, ss_cold and ff_hot; the crossings record.
+   * - 22
+     - Rf moves after the trim (109.8 to 105.9 kOhm at ss_cold, 88.1 to 93.5 kOhm at ff_hot),
+       which a 1 MHz trim cannot see, and the wide pulse alone left -4.87% and +4.48% at 0.1 MHz.
+     - serious
+     - Zf is calibrated at the kept code from tone reads of the pads and the reference at 0.2,
+       1 and 10 MHz, and Rf's conductance is scaled to the die temperature that the host gives
+       the divide, with the kit's coefficients of res_high_po.
+     - The band rows at 0.1 and 0.2 MHz (-0.16% worst). With the die temperature given 5 C low
+       and high, the worst over the band reads -0.65 and -0.65% at tt, -2.73 and -2.73% at ss_cold
+       and -0.35 and +0.30% at ff_hot, against -0.65, -2.73 and +0.29% (``die_temperature_low``
+       and ``_high``).
+   * - 23
+     - The phase of Z drifted in proportion to frequency, to -6.2, -8.7 and -4.9 deg at 20 MHz.
+     - serious
+     - Runs showed that most of it is a skew of 0.55 to 0.86 ns between the subtractor's two
+       inputs in pass A, which reads as an open conductance growing with the square of frequency,
+       and only 0.14 to 0.17 ns a delay of Zf. The calibration fits both. A series resistor on
+       SP that equalises the skew was tried and is not adopted (doc/failures.rst).
+     - ``phase_error_band_worst``: -0.32, -2.04 and -0.53 deg.
+   * - 24
+     - A reference switched onto ANT read +105% at 0.1 MHz at ss_cold with the narrow pulse.
+     - serious
+     - Not adopted. The calibration of finding 22 is taken in its place.
+     - The same band rows.
+   * - 25
+     - ``make test`` took 186 core-minutes, 63% of each channel point in the trim's tone reads.
+     - serious
+     - The trim's reads are shorter (doc/trim_reads.rst), and the mismatch and linearity runs play
+       the controller's designed sequence back in place of its co-simulated RTL and clock, whose
+       edges set the acquisition's time step.
+     - The README's table of core-minutes per bench; ``tests/test_played_back.py`` holds the
+       played-back sequence to the RTL's within 1 ns.
+   * - 26
+     - doc/sweep.py typed in the spot antenna's transistor figures from one run.
+     - minor
+     - The channel bench writes ``record.json`` beside its decks, ``make sim`` keeps its run under
+       build/sim/, and the sweep reads the spot antenna's record and names its folder.
+     - ``make sweep``, which runs that ``make sim`` first when its record is missing.
+   * - 27
+     - With the distribution's python3 first on PATH, pip refused to install.
+     - minor
+     - .ci/run and ``make sim`` install into build/venv, and .ci/run puts ngspice's folder ahead
+       of an older Icarus and Verilator.
+     - .ci/run with PATH starting at /usr/bin (README).
+   * - 28
+     - The pending list called the noise row out of reach.
+     - minor
+     - Reworded: it stays a stretch row until its fourth attempt.
+     - signoff/pending.
+   * - 29
+     - Report code outweighs the product.
+     - minor
+     - Not slimmed in this change; the datasheet and sweep scripts were extended, not rewritten.
+     - Open.
+   * - 30
+     - A 50 mV wide pulse would drive the subtractor out of its range with a 2 MHz plasma.
+     - serious
+     - The host lowers the wide V0 above a 0.7 MHz resonance (README), and the divide flags a wide
+       record whose OUT leaves the subtractor's measured range (-75 mV, +375 mV from rest) and then
+       takes every bin from the narrow band.
+     - ``wide_excursion``, ``_2mhz`` and ``_10mhz`` at every corner (at most 228 mV); the two-band
+       divide's tests on written records.
+   * - 31
+     - An open read referred to Zf,nom moved |Z| near 0.6 MHz by several percent once Zf was
+       corrected.
+     - serious
+     - The open admittance is stored through the calibrated Zf.
+     - ``z_error_band_0p6``: -0.13%, -1.46% and -0.16% (the two-band divide through Zf,nom read
+       -2.51% at tt).
+   * - 32
+     - A power-down that pulls ANT to VCM loses the driver's offset from the board capacitor.
+     - serious
+     - In the plan: a counted wake wait after PD falls.
+     - Not built yet: the power-down is later work.
+   * - 33
+     - The power-down current left out the clocked controller.
+     - serious
+     - In the plan: CLK stops while PD is high.
+     - Not built yet: the power-down is later work.
+   * - 34
+     - Four passes at every channel point could not fit CI's time.
+     - serious
+     - The four passes, the calibration's tones and the dense plasmas run only in the three corner
+       runs of ``channel``; the mismatch runs keep two passes and skip the untrimmed read.
+     - The README's table of core-minutes per bench.
+   * - 35
+     - The plan listed the phase figures at 20 MHz in the wrong order in one sentence.
+     - minor
+     - Corrected in the plan.
+     - None needed.

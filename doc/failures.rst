@@ -285,3 +285,58 @@ Input-referred noise at 1 MHz (open, three attempts)
    to 48 deg. Neither copy meets 50 deg, and the better one is still twice the row, so by this
    analysis the row needs a different subtractor OTA (fold sinks with degeneration, and the headroom
    for it), which is later work.
+
+The band from 100 kHz to 20 MHz
+-------------------------------
+
+These failures were met while the two-band acquisition, Zf's calibration and the cut in CI's cost
+were built. Unless named otherwise, the figures come from ``signoff sim signoff/saimp.toml channel
+--corner C --samples 0`` with the driver and bias extracted and every other block as its schematic,
+or from copies of those runs' folders with one change each.
+
+Open admittance referred to Zf,nom
+   The first two-band divide kept the open admittance as the trim stored it, through Zf,nom, and
+   read -2.51% at 0.6 MHz at tt, next to the antenna's resonance, where the open admittance is a
+   large part of 1/Z. It is now stored through the calibrated Zf: -0.13% there.
+
+Phase drift taken for a delay of Zf
+   A fit of Zf as (G + j w C) exp(j w D) to the tone reads left -4.7 deg at 20 MHz at tt (from
+   -6.2 deg). AC runs of the node voltages showed the subtractor's inverting input lagging its
+   non-inverting input by 0.55 to 0.86 ns in pass A. That lag acts on Vant alone and reads as an
+   open conductance that grows with the square of frequency (about -25 uS at 10 MHz at tt). The
+   open admittance now carries that term, and the worst phase at tt is -0.32 deg.
+
+Subtractor's range below its rest at ff_hot
+   ``benches/subtractor_range.sp`` (SP ramped against SN at VCM) shows the gain of the subtractor
+   and buffer 1% below its rest value at 83 mV below OUT's rest at ff_hot and at 413 mV above it
+   at ss_cold. A symmetric limit of 75 mV flagged the wide records of the 2 MHz and 10 MHz
+   plasmas, which swing mostly upwards (to +135 and +195 mV at OUT at tt) and stay inside the
+   measured range. The clip flag now holds each side to its own limit, -75 mV and +375 mV.
+
+Acquisition time set by the clock's edges
+   A co-simulated acquisition of 83 us took 156 s at tt, in 54,000 time steps, 30 to each clock
+   cycle: ngspice restarts its step at each corner of the clock's PULSE source. A maximum step of
+   10 or 20 ns changed nothing, and 2 ns edges in place of 0.5 ns saved 10%. The same analog
+   circuit driven by the controller's designed sequence, played back on the kit buffers' inputs,
+   took 57 s in 21,000 steps and read |Z| at 1 MHz within 0.0004% and 0.003 deg of the
+   co-simulated run. The mismatch and linearity runs and the dense plasmas' acquisitions play the
+   sequence back; the corner runs keep the controller's RTL and clock, and
+   ``tests/test_played_back.py`` holds the played-back sequence to the RTL's.
+
+Band at 20 MHz at ss_cold (margin 0.27%)
+   After the calibration the worst bin at ss_cold is -2.73% at 20 MHz. The tone reads see Zf at
+   27 C, while the trim switches' on-resistance moves its delay from -0.16 to -0.27 ns at -40 C,
+   and about 1% and 1 deg of the figure depend on the pulse's amplitude (the same acquisition with
+   V0 of 10 mV read -1.64% and -1.09 deg at 20 MHz). A res_high_po of about 2.7 kOhm in series with
+   the subtractor's SP input capacitor, tried on copies of the runs, brings the inputs' skew to
+   0.00 to 0.07 ns and the worst bins to -0.50, -2.00 and -0.34%, but its effect on the loops,
+   noise and switch benches was not run, so it is not adopted.
+
+Dense plasmas at their resonance (open)
+   With 2 MHz and 10 MHz plasmas (collision 0.17) the worst bin sits at the antenna's resonance:
+   +2.1%, +5.8% and -1.4% with the 2 MHz plasma at tt, ss_cold and ff_hot, and +3.2% with 4.2 deg
+   with the 10 MHz plasma at ss_cold. At a 2 MHz resonance the antenna's admittance is only about
+   21 uS, so the 69 fF by which the open capacitance falls between 27 C and -40 C at ss_cold (AC
+   runs of the front end) is a 4% error there. The calibration stores the open capacitance at 27 C
+   and has no temperature term for it; its drift comes from the select's PMOS on ANT near threshold
+   (the select_ant_drift row). These rows stay in the pending list.
