@@ -5,7 +5,6 @@ import argparse
 import concurrent.futures
 import csv
 import datetime
-import hashlib
 import json
 import math
 import pathlib
@@ -30,6 +29,8 @@ BUILD = ROOT / "build/sweep"
 CONFIG = "signoff/saimp.toml"
 LAST_RUN = ROOT / "build/signoff/saimp"
 JOBS = 2
+# each fit runs its three AC decks side by side, so the fits go one at a time
+FIT_JOBS = 1
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -46,17 +47,21 @@ SPOT_ANTENNA = measure.Antenna(c0=6e-12, plasma_hz=1.5e6, collision_ratio=0.05)
 
 # transistor band rows of the channel, by frequency
 BAND_ROWS = [(0.1e6, "z_error_band_0p1"), (0.2e6, "z_error_band_0p2"), (0.5e6, "z_error_band_0p5"),
-             (1e6, "z_error"), (2e6, "z_error_band_2"), (5e6, "z_error_band_5"), (10e6, "z_error_10mhz"),
-             (15e6, "z_error_band_15"), (20e6, "z_error_band_20")]
+             (0.6e6, "z_error_band_0p6"), (1e6, "z_error"), (2e6, "z_error_band_2"), (5e6, "z_error_band_5"),
+             (10e6, "z_error_10mhz"), (15e6, "z_error_band_15"), (20e6, "z_error_band_20")]
+PHASE_WORST_ROW = "phase_error_band_worst"
+
+# model figures named for each corner
+SPOT_MHZ = [0.1, 0.6, 1, 20]
 
 # transistor read of the spot antenna, from the record that its make sim leaves
 SPOT_COMMAND = "make sim CORNER=tt C0=6p PLASMA_HZ=1.5e6 COLLISION=0.05"
 SPOT_RECORD = ROOT / "build/sim/tt-c06p-plasma1.5e6-collision0.05/spec/channel/tt/record.json"
 
-ANTENNA_FIELDS = ["sweep", "c0_pf", "plasma_mhz", "collision_ratio", "code", "z_kohm", "z_error_pct",
-                  "phase_error_deg", "worst_pct", "worst_mhz", "status"]
-CONDITION_FIELDS = ["sweep", "temp_c", "vdd_v", "params", "code", "z_kohm", "z_error_pct", "phase_error_deg",
-                    "worst_pct", "worst_mhz", "status"]
+SUMMARY_FIELDS = ["z_kohm", "z_error_pct", "phase_error_deg", "worst_pct", "worst_mhz", "phase_worst_deg",
+                  "phase_worst_mhz", "clipped"]
+ANTENNA_FIELDS = ["sweep", "c0_pf", "plasma_mhz", "collision_ratio", "code", *SUMMARY_FIELDS, "status"]
+CONDITION_FIELDS = ["sweep", "temp_c", "vdd_v", "params", "code", *SUMMARY_FIELDS, "status"]
 BAND_FIELDS = ["corner", "freq_mhz", "z_error_pct", "phase_error_deg"]
 
 
@@ -76,8 +81,10 @@ def band_freqs():
 # Records of the last signoff run
 
 def read_values(path=LAST_RUN / "spec/values.csv"):
+    """Every row of the last signoff run, or None when there is none."""
     if not path.exists():
-        raise SweepError(f"{path.relative_to(ROOT)} is missing; run `signoff run {CONFIG}` first")
+        say(f"{path.relative_to(ROOT)} is missing, so the channel's figures are left out")
+        return None
     with path.open(newline="") as handle:
         entries = list(csv.DictReader(handle))
     for entry in entries:
@@ -86,7 +93,7 @@ def read_values(path=LAST_RUN / "spec/values.csv"):
 
 
 def value_at(values, row, where):
-    found = [entry["value"] for entry in values if entry["row"] == row and entry["where"] == where]
+    found = [entry["value"] for entry in values or [] if entry["row"] == row and entry["where"] == where]
     if len(found) > 1:
         raise SweepError(f"row {row} has {len(found)} values at {where}")
     return found[0] if found else None
@@ -105,7 +112,7 @@ def transistor_temperature(values):
     """Mean over the mismatch samples at -40 C and 125 C, from signoff's mean +- 3 sigma pair."""
     points = []
     for temp in (-40, 125):
-        found = [entry["value"] for entry in values if entry["row"] == "z_error_temperature"
+        found = [entry["value"] for entry in values or [] if entry["row"] == "z_error_temperature"
                  and entry["where"].startswith(f"tt temp={temp},")]
         if len(found) == 2:
             points.append((temp, sum(found) / 2, entry_samples(values, temp)))
@@ -177,6 +184,12 @@ def read_records(folder=None):
             "spot": read_spot()}
 
 
+def model_band(records, corner):
+    """The model's band bins of one corner as arrays: MHz, |Z| error and phase error."""
+    rows = [row for row in records["band"] if row["corner"] == corner]
+    return tuple(np.array([row[key] for row in rows]) for key in ("freq_mhz", "z_error_pct", "phase_error_deg"))
+
+
 # Plots
 
 def save(figure, path, report=None):
@@ -214,7 +227,8 @@ def plot_band(records, values, path):
     top.legend(fontsize=7, ncol=2, loc="upper right")
     bottom.set_ylabel("phase error (deg)")
     bottom.set_xlabel("frequency (MHz)")
-    figure.suptitle("Error after trim at 27 C and 1.8 V, specification antenna", fontsize=10)
+    figure.suptitle("Two-band acquisition after trim and calibration at 27 C and 1.8 V, specification antenna",
+                    fontsize=9)
     save(figure, path)
 
 
@@ -292,7 +306,7 @@ def draw(records, values, names=None):
 def signoff_sim(config, corner, at, folder, log):
     """Fit the model's parameters through the model_fit bench; returns the command and its exit code."""
     command = ["signoff", "sim", config, "model_fit", "--corner", corner, "--samples", "0",
-               "-j", str(JOBS), "--out", str(folder.relative_to(ROOT))]
+               "-j", str(FIT_JOBS), "--out", str(folder.relative_to(ROOT))]
     for setting in at:
         command += ["--at", setting]
     say(" ".join(command))
@@ -409,23 +423,29 @@ def errors_over_band(z, freqs, antenna):
     return error, phase
 
 
-def summary(z, freqs, antenna):
+def summary(z, freqs, antenna, clipped):
     error, phase = errors_over_band(z, freqs, antenna)
     at_1mhz = int(np.argmin(np.abs(freqs - 1e6)))
     worst = int(np.argmax(np.abs(error)))
+    worst_phase = int(np.argmax(np.abs(phase)))
     return {"z_kohm": abs(z[at_1mhz]) / 1e3, "z_error_pct": error[at_1mhz], "phase_error_deg": phase[at_1mhz],
-            "worst_pct": error[worst], "worst_mhz": freqs[worst] / 1e6}
+            "worst_pct": error[worst], "worst_mhz": freqs[worst] / 1e6, "phase_worst_deg": phase[worst_phase],
+            "phase_worst_mhz": freqs[worst_phase] / 1e6, "clipped": float(clipped)}
 
 
 def read_point(model, binary, params, trimmed, antenna, folder):
-    """One model acquisition at the trimmed code; Z over the band."""
+    """One two-band model acquisition at the trimmed code; Z over the band through the calibration.
+
+    The die temperature given to the calibration is the one at which the read's parameters were fitted.
+    """
+    result, calibration = trimmed
     folder.mkdir(parents=True, exist_ok=True)
-    columns = model.acquisition(binary, params, trimmed.code, antenna, folder)
+    columns = model.two_band_acquisition(binary, params, result.code, antenna, folder)
     freqs = band_freqs()
-    z = np.asarray(model.impedance(columns, trimmed.y_open, freqs))
+    z, two_band = model.band_impedance(columns, calibration, freqs, model.temperature(params))
     if z.shape != freqs.shape or not np.all(np.isfinite(z)):
         raise SweepError(f"the model's impedance over the band is not {freqs.size} finite values")
-    return freqs, z
+    return freqs, z, two_band.clipped
 
 
 def antenna_points():
@@ -455,9 +475,11 @@ def run_model(params, failures, config=CONFIG):
         try:
             if params.get(label) is None:
                 raise SweepError(f"no fitted parameters for {label}")
-            trims[corner] = model.trim(binary, params[label], antenna, BUILD / "trim" / corner)
-            say(f"trim of {corner} at 27 C and 1.8 V: code {trims[corner].code}, "
-                f"reference residual {trims[corner].residual_pct:+.3f}%")
+            trims[corner] = model.trim_and_calibrate(binary, params[label], antenna, BUILD / "trim" / corner)
+            result, calibration = trims[corner]
+            say(f"trim of {corner} at 27 C and 1.8 V: code {result.code}, "
+                f"reference residual {result.residual_pct:+.3f}%; Zf {1e-3 / calibration.conductance:.3f} kOhm, "
+                f"{calibration.capacitance * 1e12:.4f} pF, delay {calibration.delay * 1e9:+.4f} ns")
         except Exception as error:  # a failed trim fails every read of its process, and the run
             failures.append(f"model trim of {corner}: {type(error).__name__}: {error}")
             say(f"FAILED: trim of {corner}: {error}")
@@ -478,20 +500,22 @@ def run_model(params, failures, config=CONFIG):
 
     band, antennas, conditions = [], [], []
     tt = corner_conditions(config)["tt"]
-    blank = {key: "" for key in ("z_kohm", "z_error_pct", "phase_error_deg", "worst_pct", "worst_mhz")}
+    blank = {key: "" for key in SUMMARY_FIELDS}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = [(job, pool.submit(work, job)) for job in jobs]
         for (kind, label, process, point, _, _), result in results:
-            code = trims[process].code if process in trims else ""
+            code = trims[process][0].code if process in trims else ""
             where = f"{kind} {label}"
             if kind == "antenna":
                 where += (f" (C0 {point.c0 * 1e12:g} pF, plasma {point.plasma_hz / 1e6:g} MHz, "
                           f"collision {point.collision_ratio:g})")
             try:
-                freqs, z = result.result()
-                figures, status = summary(z, freqs, point), "ok"
+                freqs, z, clipped = result.result()
+                figures, status = summary(z, freqs, point, clipped), "ok"
                 say(f"{where}: |Z| error at 1 MHz {figures['z_error_pct']:+.3f}%, "
-                    f"worst {figures['worst_pct']:+.3f}% at {figures['worst_mhz']:.2f} MHz")
+                    f"worst {figures['worst_pct']:+.3f}% at {figures['worst_mhz']:.2f} MHz, worst phase "
+                    f"{figures['phase_worst_deg']:+.2f} deg at {figures['phase_worst_mhz']:.2f} MHz"
+                    + (", wide records clipped" if clipped else ""))
             except Exception as error:  # every failed point is recorded, and the run fails at its end
                 text = " ".join(f"{type(error).__name__}: {error}".split())[:400]
                 failures.append(f"model read, {where}: {text}")
@@ -530,10 +554,6 @@ def source_state():
 
 def utc(timestamp):
     return datetime.datetime.fromtimestamp(timestamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-
-
-def digest(path):
-    return hashlib.sha256(path.read_bytes()).hexdigest() if path.exists() else None
 
 
 def escape(text):
@@ -576,11 +596,62 @@ def bullet_list(items):
                                    break_long_words=False, break_on_hyphens=False) for item in items)
 
 
+def worst_text(value, where, style):
+    return "failed" if value is None else f"{value:{style}} at {where:.2f} MHz"
+
+
+def corner_tables(records):
+    """The model's worst over the band and its figures at the named frequencies, by corner."""
+    worst_rows, spot_rows = [], {mhz: [f"{mhz:g}"] for mhz in SPOT_MHZ}
+    for corner in CORNERS:
+        freq, error, phase = model_band(records, corner)
+        if not freq.size:
+            worst_rows.append([corner, "failed", "failed"])
+            for mhz in SPOT_MHZ:
+                spot_rows[mhz] += ["failed", "failed"]
+            continue
+        worst, worst_phase = int(np.argmax(np.abs(error))), int(np.argmax(np.abs(phase)))
+        worst_rows.append([corner, worst_text(error[worst], freq[worst], "+.2f"),
+                           worst_text(phase[worst_phase], freq[worst_phase], "+.2f")])
+        for mhz in SPOT_MHZ:
+            index = int(np.argmin(np.abs(freq - mhz)))
+            spot_rows[mhz] += [f"{error[index]:+.2f}", f"{phase[index]:+.2f}"]
+    headers = ["MHz"] + [f"{corner} {kind}" for corner in CORNERS for kind in ("|Z| (%)", "phase (deg)")]
+    return (grid(["Corner", "Worst |Z| error (%)", "Worst phase error (deg)"], worst_rows),
+            grid(headers, list(spot_rows.values())))
+
+
+def transistor_table(values):
+    band = transistor_band(values)
+    rows = []
+    for corner in CORNERS:
+        points = dict(band[corner])
+        rows.append([corner, *(number(points.get(freq), "+.2f", "none") for freq, _ in BAND_ROWS),
+                     number(value_at(values, PHASE_WORST_ROW, corner), "+.2f", "none")])
+    return grid(["Corner", *(f"{freq / 1e6:g}" for freq, _ in BAND_ROWS), "Phase worst (deg)"], rows)
+
+
+def rf_check(state):
+    """Rf fitted at each temperature at tt, against the kit's coefficient that the divide applies."""
+    from saimp import zf
+
+    base = fitted(state, "tt", "rf_ohm")
+    rows = []
+    for temp in TEMPS:
+        rf = fitted(state, f"tt temp={temp:g}", "rf_ohm")
+        if rf is None or base is None:
+            rows.append([f"{temp:g}", "failed", "failed", f"{zf.rf_ratio(temp):.4f}", "failed"])
+            continue
+        ratio = base / rf
+        rows.append([f"{temp:g}", f"{rf / 1e3:.3f}", f"{ratio:.4f}", f"{zf.rf_ratio(temp):.4f}",
+                     f"{100 * (ratio / zf.rf_ratio(temp) - 1):+.3f}"])
+    return grid(["Temperature (C)", "Fitted Rf (kOhm)", "Rf(27 C) / Rf(T)", "zf.rf_ratio", "Difference (%)"], rows)
+
+
 def write_document(records, values, output):
     state = records["state"]
     conditions = records["conditions"]
     antennas = records["antenna"]
-    band = transistor_band(values)
 
     trim_rows = []
     for corner in CORNERS:
@@ -591,42 +662,45 @@ def write_document(records, values, output):
         trim_rows.append([corner, str(found["code"]) if found else "failed",
                           f"{found['residual_pct']:+.3f}" if found else "failed",
                           number(channel, ".0f", "none"), number(residual, "+.3f", "none"),
-                          number(rf_trim and rf_trim / 1e3, ".1f", "none"), number(rf_read and rf_read / 1e3, ".1f", "none")])
+                          number(rf_trim and rf_trim / 1e3, ".1f", "none"), number(rf_read and rf_read / 1e3, ".1f", "none"),
+                          f"{found['rf_ohm'] / 1e3:.1f}" if found else "failed",
+                          f"{found['delay_s'] * 1e9:+.3f}" if found else "failed"])
     trim_table = grid(["Corner", "Model code", "Model residual (%)", "Channel code", "Channel residual (%)",
-                       "Rf at trim (kOhm)", "Rf at corner (kOhm)"], trim_rows)
+                       "Rf at trim (kOhm)", "Rf at corner (kOhm)", "Calibrated Rf (kOhm)", "Delay (ns)"], trim_rows)
 
-    corner_rows = []
-    for corner in CORNERS:
-        row = next((row for row in conditions if row["sweep"] == "corner" and row["params"] == corner), None)
-        ok = row is not None and row["z_error_pct"] is not None
-        transistor = dict(band[corner])
-        worst = max((error for _, error in band[corner]), key=abs, default=None)
-        corner_rows.append([corner,
-                            number(row["z_error_pct"] if ok else None, "+.2f"),
-                            number(row["phase_error_deg"] if ok else None, "+.2f"),
-                            f"{row['worst_pct']:+.2f} at {row['worst_mhz']:.2f} MHz" if ok else "failed",
-                            number(transistor.get(1e6), "+.2f", "none"),
-                            number(value_at(values, "phase_error", corner), "+.2f", "none"),
-                            number(worst, "+.2f", "none")])
-    corner_table = grid(["Corner", "Model, 1 MHz (%)", "Model phase (deg)", "Model worst (%)",
-                         "Channel, 1 MHz (%)", "Channel phase (deg)", "Channel worst (%)"], corner_rows)
+    worst_table, spot_table = corner_tables(records)
+    if values is None:
+        channel_text = paragraph(
+            f"No signoff run of {CONFIG} was found (build/signoff/saimp/spec/values.csv is missing), so "
+            "this document holds no transistor figure beside the model's, and the figures show the model alone.")
+    else:
+        channel_text = paragraph(
+            "The channel's band rows from the same signoff run (|Z| error in percent at each frequency in MHz, "
+            "and its worst phase error over the band) are below, and the circles in the figure are the same "
+            "|Z| figures and the phase at 1 MHz. The channel reads its band from the two-band acquisition "
+            "through the same calibration.") + "\n\n" + transistor_table(values)
+
+    def worst_cells(row):
+        if row["worst_pct"] is None:
+            return ["failed", "failed"]
+        return [worst_text(row["worst_pct"], row["worst_mhz"], "+.2f"),
+                worst_text(row["phase_worst_deg"], row["phase_worst_mhz"], "+.2f")]
 
     condition_rows = [[f"{row['temp_c']:g}", f"{row['vdd_v']:g}", number(row["z_error_pct"], "+.3f"),
-                       number(row["phase_error_deg"], "+.2f"),
-                       f"{row['worst_pct']:+.2f} at {row['worst_mhz']:.2f} MHz" if row["worst_pct"] is not None
-                       else "failed"]
+                       number(row["phase_error_deg"], "+.2f"), *worst_cells(row)]
                       for row in conditions if row["sweep"] in ("temp", "vdd")]
-    condition_table = grid(["Temperature (C)", "Supply (V)", "1 MHz (%)", "Phase (deg)", "Worst (%)"],
-                           condition_rows)
+    condition_table = grid(["Temperature (C)", "Supply (V)", "1 MHz (%)", "Phase (deg)", "Worst (%)",
+                            "Worst phase (deg)"], condition_rows)
 
     antenna_rows = [[row["sweep"], f"{row['c0_pf']:g}", f"{row['plasma_mhz']:g}", f"{row['collision_ratio']:g}",
                      number(row["z_kohm"], ".3f"), number(row["z_error_pct"], "+.3f"),
-                     number(row["phase_error_deg"], "+.2f"),
-                     f"{row['worst_pct']:+.2f} at {row['worst_mhz']:.2f} MHz" if row["worst_pct"] is not None
-                     else "failed"]
+                     number(row["phase_error_deg"], "+.2f"), *worst_cells(row)]
                     for row in antennas]
     antenna_table = grid(["Sweep", "C0 (pF)", "Plasma (MHz)", "Collision", "|Z| at 1 MHz (kOhm)", "1 MHz (%)",
-                          "Phase (deg)", "Worst (%)"], antenna_rows)
+                          "Phase (deg)", "Worst (%)", "Worst phase (deg)"], antenna_rows)
+    clipped = [row["sweep"] + f" {row['plasma_mhz']:g} MHz" for row in antennas if row["clipped"]]
+    clipped_text = ("" if not clipped else " The wide records left the subtractor's range at "
+                    + ", ".join(clipped) + ", so those points take every bin from the narrow band.")
 
     spot = next((row for row in antennas if row["sweep"] == "spot"), None)
     spot_text = (f"The model reads {spot['z_kohm']:.2f} kOhm and {spot['z_error_pct']:+.2f}% for the same "
@@ -640,8 +714,8 @@ def write_document(records, values, output):
     ring = 2.0 / (lowest * 2 * math.pi * measure.Antenna().plasma_hz)
     ring_text = (f"At a collision rate of {lowest:g} the antenna's ring decays with a time constant of "
                  f"{ring * 1e6:.0f} us, longer than the {measure.RECORD_SECONDS * 1e6:g} us record, so the "
-                 "truncated record is the likely cause of the error near resonance (no run isolates it). At the specification's 0.17 it is "
-                 f"{2.0 / (0.17 * 2 * math.pi * measure.Antenna().plasma_hz) * 1e6:.1f} us.")
+                 "truncated record is the likely cause of the error near resonance (no run isolates it). At the "
+                 f"specification's 0.17 it is {2.0 / (0.17 * 2 * math.pi * measure.Antenna().plasma_hz) * 1e6:.1f} us.")
 
     failures = state["failures"]
     verdict = ("Every fit, trim and read of the sweep ran." if not failures else
@@ -650,6 +724,9 @@ def write_document(records, values, output):
     commands = bullet_list(f"{command} (exit code {status})" for command, status in state["commands"])
     changed = (f"with uncommitted changes in {', '.join(line.split()[-1] for line in state['changed'])}"
                if state["changed"] else "with no uncommitted changes to the model, cells, benches or RTL")
+    source = (f"The channel's figures are read from build/signoff/saimp/spec/values.csv, written by signoff run "
+              f"{CONFIG} (finished {state['values_time']})." if state.get("values_time") else
+              f"No signoff run of {CONFIG} was found, so no channel figure is quoted.")
 
     text = f""".. Generated by ``make sweep`` (python3 doc/sweep.py); do not edit.
 
@@ -658,15 +735,17 @@ Model sweeps
 
 {paragraph("These sweeps run the real-number model of saimp_afe (model/saimp_afe_model.sv) with the "
            "controller's RTL in Verilator, over ranges that would take the transistor channel days. Each "
-           "point is a whole two-pass acquisition, divided, with the open admittance subtracted and the "
-           "board capacitor removed exactly as the channel bench does. The model's parameters are fitted to "
-           "the transistors at each point by the model_fit bench.")}
+           "point is a whole two-band acquisition of four passes (narrow A and B, then wide A and B, with "
+           "the wide pulse's V0 set for the antenna's plasma frequency), divided as the channel bench divides "
+           "it: bins below 1 MHz come from the wide band unless a wide record leaves the subtractor's range. "
+           "The model's parameters are fitted to the transistors at each point by the model_fit bench.")}
 
 {paragraph("Each process is trimmed as the chip is, at 27 C and 1.8 V on its own process and passives, with "
-           "the parameters fitted there, and every point is then read with the parameters fitted at its "
-           "own corner, temperature or supply. The curves therefore show what the trim leaves. Worst values "
-           "are taken over every 50 kHz bin from 0.1 to 20 MHz, while the channel's own worst is over its "
-           "nine band points (0.1, 0.2, 0.5, 1, 2, 5, 10, 15 and 20 MHz).")}
+           "the parameters fitted there. Zf, its delay and the open pads are then calibrated at the kept code "
+           "from the trim's 1 MHz reads and a read of the 0.2 and 10 MHz tones together. Every point is read "
+           "with the parameters fitted at its own corner, temperature or supply, and the calibration's Rf is "
+           "carried to that temperature by the kit's coefficient, which stands for the die temperature that "
+           "the host gives. Worst values are taken over every 50 kHz bin from 0.1 to 20 MHz.")}
 
 {trim_table}
 
@@ -678,13 +757,13 @@ Band at the corners
 
 .. image:: sweep_band.png
 
-{corner_table}
+{worst_table}
 
-{paragraph("The circles are the channel's figures from the same signoff run, with the driver and bias "
-           "extracted and every other block from its schematic. Near the antenna's resonance at 0.617 MHz "
-           "|Z| peaks, and the open admittance, read at 1 MHz and extrapolated as a pure capacitance, is a "
-           "large part of 1/Z. At 0.1 MHz Rf carries most of Zf's admittance, and the trim at 1 MHz cannot "
-           "see it move between the trim and the corner (the table of trims above gives the fitted Rf).")}
+{paragraph("The model's |Z| and phase errors at four frequencies are:")}
+
+{spot_table}
+
+{channel_text}
 
 Temperature and supply
 ----------------------
@@ -698,6 +777,12 @@ Temperature and supply
            "fit's ngspice logs report the point's temperature, that its decks set the point's supply, and "
            "that its params.txt names both. " + temperature)}
 
+{paragraph("The model's Rf at each temperature is the one fitted there from the kit's res_high_po, so its "
+           "drift from the trim follows the kit's coefficient, which zf.rf_ratio applies from the die "
+           "temperature. The fits at tt compare as follows:")}
+
+{rf_check(state)}
+
 Antenna
 -------
 
@@ -706,7 +791,8 @@ Antenna
 {antenna_table}
 
 {paragraph(f"One parameter at a time is moved from the specification's antenna (10 pF, 0.617 MHz, 0.17). "
-           "With a plasma, each antenna's worst error sits at or next to its own resonance. " + ring_text)}
+           "With a plasma, each antenna's worst error sits at or next to its own resonance. " + ring_text
+           + clipped_text)}
 
 {paragraph(f"The transistor run of ``{SPOT_COMMAND}`` (record {records['spot']['folder']}, written "
            f"{records['spot']['written']}) read |Z| of {records['spot']['z_kohm']:.2f} kOhm at 1 MHz, "
@@ -722,14 +808,12 @@ How it was made
 
 {paragraph(f"``make sweep`` ran ``python3 doc/sweep.py --config {state['config']}`` from {state['started']} "
            f"on commit {state['head']} ({state['subject']}), {changed}. It took {state['wall_minutes']:.1f} "
-           f"min of wall time with at most {JOBS} simulations at once. The fits ran as:")}
+           f"min of wall time with at most {JOBS} model runs or one fit (three AC decks) at once. The fits ran as:")}
 
 {commands}
 
-{paragraph("The channel's figures are read from build/signoff/saimp/spec/values.csv, written by "
-           f"signoff run signoff/saimp.toml (finished {state['values_time']}). The records are in "
-           "build/sweep (band.csv, antenna.csv, conditions.csv and state.json), and every figure above is "
-           "drawn from them.")}
+{paragraph(source + " The records are in build/sweep (band.csv, antenna.csv, conditions.csv and "
+           "state.json), and every figure above is drawn from them.")}
 """
     output.write_text(text)
     say(f"wrote {output.relative_to(ROOT)}")
@@ -756,15 +840,17 @@ def main():
             (BUILD / stale).unlink(missing_ok=True)
         values_path = LAST_RUN / "spec/values.csv"
         state = {"config": args.config, "started": utc(time.time()), **source_state(),
-                 "values_digest": digest(values_path), "values_time": utc(values_path.stat().st_mtime)}
+                 "values_time": utc(values_path.stat().st_mtime) if values_path.exists() else None}
         failures, commands = [], []
 
         # fit, trim and read
         params = fits(args.config, failures, commands)
         try:
             trims, band, antennas, conditions = run_model(params, failures, args.config)
-            state["trims"] = {corner: {"code": result.code, "residual_pct": result.residual_pct}
-                              for corner, result in trims.items()}
+            state["trims"] = {corner: {"code": result.code, "residual_pct": result.residual_pct,
+                                       "rf_ohm": 1.0 / calibration.conductance, "cf_f": calibration.capacitance,
+                                       "delay_s": calibration.delay, "skew_s": calibration.skew}
+                              for corner, (result, calibration) in trims.items()}
         except Exception as error:  # a model that cannot build leaves every point failed
             failures.append(f"model build: {type(error).__name__}: {error}")
             say(f"FAILED: model build: {error}")

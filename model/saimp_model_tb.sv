@@ -15,6 +15,9 @@ module saimp_model_tb;
   real pulse_delay = 300.0;
   real pulse_tau = 20.0;
   real pulse_v0 = 50e-3;
+  real wide_tau = 200.0;
+  real wide_delay = 1000.0;
+  real wide_v0 = 50e-3;
   real sine_freq = 1e6;
   real sine_amplitude = 50e-3;
   real zero_release = 2000.0;
@@ -30,6 +33,7 @@ module saimp_model_tb;
   real   c0 = 10e-12;
   real   inductance = 0.0;
   real   resistance = 0.0;
+  real   tones [$];
 
   logic       clk = 0;
   logic       rst_n = 0;
@@ -41,6 +45,8 @@ module saimp_model_tb;
   logic       fire;
   logic       busy;
   logic       ctrl_zero;
+  logic       ctrl_mode;
+  logic       ctrl_wide;
 
   logic       step = 0;
   logic       sel;
@@ -53,38 +59,48 @@ module saimp_model_tb;
   real        vant;
 
   bit         acquisition;
+  bit         two_band;
   logic       held_zero = 1;
   real        centres [$];
+  real        taus [$];
+  real        amplitudes [$];
+  real        starts [$];
+  real        stops [$];
   int         record;
 
-  // controller, its start-up wait shortened as in the channel bench, two passes only
+  // controller, its start-up wait shortened as in the channel bench
   saimp_ctrl #(.STARTUP_CYCLES(2)) ctrl (
-    .clk(clk), .rst_n(rst_n), .start(start), .trim_load(trim_load), .trim_in(trim_in), .mode(1'b0),
-    .sel(ctrl_sel), .trim(ctrl_trim), .fire(fire), .busy(busy), .zero(ctrl_zero), .wide());
+    .clk(clk), .rst_n(rst_n), .start(start), .trim_load(trim_load), .trim_in(trim_in), .mode(ctrl_mode),
+    .sel(ctrl_sel), .trim(ctrl_trim), .fire(fire), .busy(busy), .zero(ctrl_zero), .wide(ctrl_wide));
 
   saimp_afe_model dut (
     .step(step), .vin(vin), .vcm(vcm), .sel(sel), .zero(zero), .trim(trim),
     .out(out), .vout(vout), .vant(vant));
 
-  // select, reset and trim from the controller, or held for a sine read
+  // select, reset and trim from the controller, or held for a tone read
   assign sel = acquisition ? ctrl_sel : held_sel[0];
+  assign zero = acquisition ? ctrl_zero : held_zero;
   assign trim = acquisition ? ctrl_trim : code[4:0];
   assign trim_in = code[4:0];
+  assign ctrl_mode = two_band;
 
-  function automatic real pulse(input real t);
+  function automatic real pulse(input real t, input real tau, input real v0);
     real u;
-    u = t / pulse_tau;
-    return -pulse_v0 * u * $exp(-(u * u - 1.0) / 2.0);
+    u = t / tau;
+    return -v0 * u * $exp(-(u * u - 1.0) / 2.0);
   endfunction
 
   function automatic real stimulus(input real t);
     real value;
     value = 0.0;
-    if (!acquisition)
-      return sine_amplitude * $sin(TWO_PI * sine_freq * t * 1e-9);
+    if (!acquisition) begin
+      foreach (tones[index])
+        value += sine_amplitude * $sin(TWO_PI * tones[index] * t * 1e-9);
+      return value;
+    end
     foreach (centres[index])
-      if (t > centres[index] - 12.0 * pulse_tau && t < centres[index] + 12.0 * pulse_tau)
-        value += pulse(t - centres[index]);
+      if (t > starts[index] && t < stops[index])
+        value += pulse(t - centres[index], taus[index], amplitudes[index]);
     return value;
   endfunction
 
@@ -95,10 +111,11 @@ module saimp_model_tb;
     if (!$value$plusargs("record=%s", record_path))
       $fatal(1, "saimp_model_tb: +record=FILE is required");
     if (!$value$plusargs("mode=%s", mode))
-      $fatal(1, "saimp_model_tb: +mode=acquisition or +mode=sine is required");
-    if (mode != "acquisition" && mode != "sine")
+      $fatal(1, "saimp_model_tb: +mode=acquisition, two_band, sine or tones is required");
+    if (mode != "acquisition" && mode != "two_band" && mode != "sine" && mode != "tones")
       $fatal(1, "saimp_model_tb: unknown mode %s", mode);
-    acquisition = mode == "acquisition";
+    acquisition = mode == "acquisition" || mode == "two_band";
+    two_band = mode == "two_band";
     void'($value$plusargs("code=%d", code));
     void'($value$plusargs("sel=%d", held_sel));
     void'($value$plusargs("load=%d", load_kind));
@@ -107,6 +124,9 @@ module saimp_model_tb;
     void'($value$plusargs("resistance=%f", resistance));
     void'($value$plusargs("v0=%f", pulse_v0));
     void'($value$plusargs("freq=%f", sine_freq));
+    void'($value$plusargs("wide_v0=%f", wide_v0));
+    void'($value$plusargs("wide_tau_ns=%f", wide_tau));
+    void'($value$plusargs("wide_delay_ns=%f", wide_delay));
     void'($value$plusargs("amplitude=%f", sine_amplitude));
     void'($value$plusargs("clock_period_ns=%f", clock_period));
     void'($value$plusargs("clock_delay_ns=%f", clock_delay));
@@ -121,6 +141,15 @@ module saimp_model_tb;
     if (code < 0 || code > 31 || held_sel < 0 || held_sel > 1)
       $fatal(1, "saimp_model_tb: code %0d or sel %0d out of range", code, held_sel);
 
+    // one tone for a sine read, or +tone0= and up for the tones read together
+    if (mode == "sine")
+      tones.push_back(sine_freq);
+    for (int index = 0; index < 8 && mode == "tones"; index++)
+      if ($value$plusargs($sformatf("tone%0d=%%f", index), sine_freq))
+        tones.push_back(sine_freq);
+    if (!acquisition && tones.size() == 0)
+      $fatal(1, "saimp_model_tb: +mode=tones needs +tone0=FREQ");
+
     dut.load_parameters(params_path);
     dut.set_load(load_kind, c0, inductance, resistance);
     vcm = dut.vcm_bias;
@@ -128,7 +157,7 @@ module saimp_model_tb;
     record = $fopen(record_path, "w");
     if (record == 0)
       $fatal(1, "saimp_model_tb: can't write %s", record_path);
-    $fwrite(record, "# time out fire sel zero busy vout ant\n");
+    $fwrite(record, "# time out fire sel zero busy vout ant wide\n");
 
     fork
       run_clock();
@@ -160,15 +189,15 @@ module saimp_model_tb;
   // step the model on every whole nanosecond, then record
   // logic levels are recorded as the model saw them at its step
   task automatic run_steps();
-    logic [3:0] logic_levels;
+    logic [4:0] logic_levels;
     #1.0;
     forever begin
       vin = vcm + stimulus($realtime);
-      logic_levels = {fire, sel, zero, busy};
+      logic_levels = {fire, sel, zero, busy, ctrl_wide};
       step = 1;
       #0.5;
-      $fwrite(record, "%.9e %.9e %0d %0d %0d %0d %.9e %.9e\n", ($realtime - 0.5) * 1e-9, out,
-              logic_levels[3], logic_levels[2], logic_levels[1], logic_levels[0], vout, vant);
+      $fwrite(record, "%.9e %.9e %0d %0d %0d %0d %.9e %.9e %0d\n", ($realtime - 0.5) * 1e-9, out,
+              logic_levels[4], logic_levels[3], logic_levels[2], logic_levels[1], vout, vant, logic_levels[0]);
       step = 0;
       if ($realtime >= stop_time) begin
         $fclose(record);
@@ -178,8 +207,22 @@ module saimp_model_tb;
     end
   endtask
 
-  // place a pulse after every FIRE edge
-  always @(posedge fire)
-    centres.push_back($realtime + pulse_delay);
+  // place a pulse after every FIRE edge, the wide one while WIDE is high
+  // The wide pulse starts at FIRE, five of its tau before its centre, as a triggered generator must.
+  always @(posedge fire) begin
+    if (ctrl_wide) begin
+      centres.push_back($realtime + wide_delay);
+      taus.push_back(wide_tau);
+      amplitudes.push_back(wide_v0);
+      starts.push_back($realtime);
+      stops.push_back($realtime + 2.0 * wide_delay);
+    end else begin
+      centres.push_back($realtime + pulse_delay);
+      taus.push_back(pulse_tau);
+      amplitudes.push_back(pulse_v0);
+      starts.push_back($realtime + pulse_delay - 12.0 * pulse_tau);
+      stops.push_back($realtime + pulse_delay + 12.0 * pulse_tau);
+    end
+  end
 
 endmodule

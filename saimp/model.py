@@ -7,19 +7,25 @@ import subprocess
 
 import numpy as np
 
-from saimp import measure, trim as trim_search
+from saimp import measure, trim as trim_search, zf
 from saimp.acquisition import (  # noqa: F401
     BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
     REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_ZERO_RELEASE, START_AT,
-    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, fire_times, sine_settle)
+    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, fire_times, sine_settle, wide_v0)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/saimp_model_tb.sv", ROOT / "model/saimp_afe_model.sv", ROOT / "rtl/saimp_ctrl.sv"]
 TOP = "saimp_model_tb"
 
 LOADS = {"open": 0, "ref": 1, "antenna": 2}
-COLUMNS = ["time", "out", "fire", "sel", "zero", "busy", "vout", "ant"]
-LOGIC_COLUMNS = ("fire", "sel", "zero", "busy")
+COLUMNS = ["time", "out", "fire", "sel", "zero", "busy", "vout", "ant", "wide"]
+LOGIC_COLUMNS = ("fire", "sel", "zero", "busy", "wide")
+
+# feedback calibration tones, read together at the kept code as the channel's tone reads are
+TONES = (0.2e6, 10e6)
+TONE_AMPLITUDE = 25e-3
+TONE_SETTLE = 6e-6
+TONE_WINDOW = 5e-6
 
 
 class ModelError(RuntimeError):
@@ -92,7 +98,8 @@ def run(binary, params_path, record, arguments):
                f"+clock_period_ns={CLOCK_PERIOD * 1e9:g}", f"+clock_delay_ns={CLOCK_DELAY * 1e9:g}",
                f"+reset_ns={RESET_RELEASE * 1e9:g}", f"+trim_load_ns={TRIM_LOAD_AT * 1e9:g}",
                f"+start_ns={START_AT * 1e9:g}", f"+pulse_delay_ns={PULSE_DELAY * 1e9:g}",
-               f"+tau_ns={PULSE_TAU * 1e9:g}", f"+zero_release_ns={SINE_ZERO_RELEASE * 1e9:g}", *arguments]
+               f"+tau_ns={PULSE_TAU * 1e9:g}", f"+wide_tau_ns={WIDE_TAU * 1e9:g}",
+               f"+wide_delay_ns={WIDE_DELAY * 1e9:g}", f"+zero_release_ns={SINE_ZERO_RELEASE * 1e9:g}", *arguments]
     done = subprocess.run(command, capture_output=True, text=True, cwd=record.parent)
     record.with_suffix(".log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:
@@ -139,8 +146,24 @@ def sine_read(binary, params_path, load, code, antenna, folder, freq=1e6):
     return complex(1.0 / z)
 
 
+def tone_ratios(binary, params_path, load, code, antenna, folder, freqs=TONES):
+    """Ratio B/A at several tones read together, with the select held in each pass."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = (TONE_SETTLE + TONE_WINDOW) * 1e9
+    spectra = {}
+    for sel in (0, 1):
+        record = folder / f"model_tones_{load}_{code:02d}_sel{sel}.txt"
+        columns = run(binary, params_path, record,
+                      ["+mode=tones", f"+sel={sel}", f"+code={code}", f"+amplitude={TONE_AMPLITUDE:.10e}",
+                       *(f"+tone{index}={freq:.10e}" for index, freq in enumerate(freqs)), f"+stop_ns={stop:.6f}",
+                       *load_arguments(load, antenna)])
+        spectra[sel] = zf.tones(columns["time"], columns["out"], freqs, TONE_SETTLE, TONE_SETTLE + TONE_WINDOW)
+    return {freq: spectra[1][freq] / spectra[0][freq] for freq in freqs}
+
+
 def reference_admittance(freq=1e6):
-    w = 2 * math.pi * freq
+    w = 2 * np.pi * np.asarray(freq, dtype=float)
     return 1.0 / (1.0 / (1j * w * BOARD_CAP) + 1.0 / (1j * w * REFERENCE_CAP))
 
 
@@ -153,7 +176,42 @@ def trim(binary, params_path, antenna, folder):
             done[load, code] = sine_read(binary, params_path, load, code, antenna, folder)
         return done[load, code]
 
-    return trim_search.search(read, reference_admittance())
+    return trim_search.search(read, complex(reference_admittance()))
+
+
+def temperature(params_path):
+    """The temperature at which a parameter file was fitted."""
+    params = read_parameters(params_path)
+    if "temp" not in params:
+        raise ModelError(f"{params_path} gives no temp")
+    return params["temp"]
+
+
+def calibrate(binary, params_path, result, antenna, folder):
+    """Zf, its delay and the open pads at the trim's kept code, as the channel calibrates them.
+
+    The trim's own 1 MHz reads at that code are reused, and the extra tones are read beside them.
+    """
+    one_mhz = {load: value for load, code, value in result.reads if code == result.code}
+    if set(one_mhz) != {"open", "ref"}:
+        raise ModelError(f"the trim read {sorted(one_mhz)} at its kept code {result.code}, not open and ref")
+    extra = {load: tone_ratios(binary, params_path, load, result.code, antenna, folder) for load in ("open", "ref")}
+
+    # a 1 MHz read returns Yf,nom A/B
+    freqs = [1e6, *TONES]
+    ratios = {load: [1.0 / (measure.zf_nominal(1e6) * one_mhz[load]), *(extra[load][f] for f in TONES)]
+              for load in ("open", "ref")}
+    try:
+        return zf.calibrate(freqs, ratios["ref"], ratios["open"], reference_admittance(np.array(freqs)),
+                            trim_temp=temperature(params_path))
+    except zf.ZfError as error:
+        raise ModelError(f"feedback calibration: {error}") from None
+
+
+def trim_and_calibrate(binary, params_path, antenna, folder):
+    """The production trim, then the feedback calibration at its kept code."""
+    result = trim(binary, params_path, antenna, folder)
+    return result, calibrate(binary, params_path, result, antenna, folder)
 
 
 def acquisition(binary, params_path, code, antenna, folder, v0=PULSE_V0):
@@ -166,7 +224,27 @@ def acquisition(binary, params_path, code, antenna, folder, v0=PULSE_V0):
                 *load_arguments("antenna", antenna)])
 
 
-def fire_edges(columns):
+def two_band_acquisition(binary, params_path, code, antenna, folder, v0=PULSE_V0, v0_wide=None):
+    """One four-pass acquisition with MODE high, the wide pulse's V0 set by the host for the antenna."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if v0_wide is None:
+        v0_wide = wide_v0(antenna.plasma_hz)
+    stop = (fire_times(4)[3] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6) * 1e9
+    columns = run(binary, params_path, folder / f"model_two_band_{code:02d}.txt",
+                  ["+mode=two_band", f"+code={code}", f"+v0={v0:.10e}", f"+wide_v0={v0_wide:.10e}",
+                   f"+stop_ns={stop:.3f}", *load_arguments("antenna", antenna)])
+
+    # WIDE low at the narrow FIREs and high at the wide ones
+    high = 0.5 * np.max(columns["fire"])
+    for index, edge in enumerate(fire_edges(columns, 4)):
+        wide = columns["wide"][np.searchsorted(columns["time"], edge)] > high
+        if wide != (index >= 2):
+            raise ModelError(f"WIDE is {'high' if wide else 'low'} at FIRE {index + 1}")
+    return columns
+
+
+def fire_edges(columns, count=2):
     """Rising FIRE edges in a record, by linear interpolation at half swing."""
     time, fire = columns["time"], columns["fire"]
     level = 0.5 * (np.max(fire) + np.min(fire))
@@ -175,8 +253,8 @@ def fire_edges(columns):
     for index in np.nonzero(above[1:] & ~above[:-1])[0]:
         t0, t1, v0, v1 = time[index], time[index + 1], fire[index], fire[index + 1]
         edges.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    if len(edges) != 2:
-        raise ModelError(f"FIRE rose {len(edges)} times in the record, expected 2")
+    if len(edges) != count:
+        raise ModelError(f"FIRE rose {len(edges)} times in the record, expected {count}")
     return tuple(edges)
 
 
@@ -196,3 +274,21 @@ def impedance(columns, y_open, freqs, fire=None):
         z_board = 1.0 / (2j * np.pi * target * BOARD_CAP)
         result.append(measure.subtract_open(z_read, y_scaled) - z_board)
     return np.array(result)
+
+
+def band_impedance(columns, calibration, freqs, die_temp, fire=None):
+    """Antenna impedance at each frequency from a two-band record, with Zf taken at the die temperature.
+
+    Returns the impedances and the divide's TwoBand, which says whether a wide record left the
+    subtractor's range. FIRE's edges are taken from the record unless given.
+    """
+    out = (columns["time"], columns["out"])
+    fires = fire if fire is not None else fire_edges(columns, 4)
+    two_band = measure.divide_two_band([out] * 4, fires)
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    divided = np.array([measure.at_frequency(two_band.freq, two_band.z, target) for target in freqs])
+    try:
+        z = zf.antenna_impedance(calibration, freqs, divided, die_temp)
+    except zf.ZfError as error:
+        raise ModelError(f"band: {error}") from None
+    return z, two_band

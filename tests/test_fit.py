@@ -108,11 +108,19 @@ def ideal_parameters():
     return params
 
 
-def test_model_reads_a_bare_capacitor(tmp_path):
-    params_path = tmp_path / "params.txt"
-    model.write_parameters(params_path, ideal_parameters(), ["ideal front end for the passive-load test"])
+@pytest.fixture(scope="module")
+def ideal_model(tmp_path_factory):
+    """The model built once, with the ideal front end's parameters."""
+    folder = tmp_path_factory.mktemp("model")
+    params_path = folder / "params.txt"
+    model.write_parameters(params_path, ideal_parameters() | {"temp": 27.0},
+                           ["ideal front end for the passive-load tests"])
     print("building the model")
-    binary = model.build(tmp_path / "build")
+    return model.build(folder / "build"), params_path
+
+
+def test_model_reads_a_bare_capacitor(tmp_path, ideal_model):
+    binary, params_path = ideal_model
     antenna = measure.Antenna(c0=10e-12, plasma_hz=0)
 
     print("open read and acquisition with a bare 10 pF antenna")
@@ -123,3 +131,28 @@ def test_model_reads_a_bare_capacitor(tmp_path):
     print(f"|Z| {abs(z) / 1e3:.4f} kOhm, phase {np.degrees(np.angle(z)):.3f} deg")
     assert np.degrees(np.angle(z)) == pytest.approx(-90.0, abs=0.1)
     assert abs(z) == pytest.approx(1 / (2 * np.pi * 1e6 * 10e-12), rel=1e-3)
+
+
+def test_model_two_band_reads_the_antenna_over_the_band(tmp_path, ideal_model):
+    binary, params_path = ideal_model
+    antenna = measure.Antenna()
+
+    print("trim and feedback calibration of the ideal front end")
+    result, calibration = model.trim_and_calibrate(binary, params_path, antenna, tmp_path)
+    assert 1 / calibration.conductance == pytest.approx(100e3, rel=1e-3)
+    assert calibration.capacitance == pytest.approx(8.4e-12 + result.code * 0.1e-12, rel=1e-3)
+    assert calibration.open_capacitance == pytest.approx(2e-12, rel=1e-3)
+
+    print("four-pass acquisition, divided over the band")
+    columns = model.two_band_acquisition(binary, params_path, result.code, antenna, tmp_path)
+    assert len(model.fire_edges(columns, 4)) == 4
+    freqs = np.array([0.1e6, 0.6e6, 1e6, 20e6])
+    z, two_band = model.band_impedance(columns, calibration, freqs, 27.0)
+    assert not two_band.clipped
+    assert two_band.from_wide[np.searchsorted(two_band.freq, 0.1e6)]
+    for freq, value in zip(freqs, z):
+        truth = antenna.impedance(freq)
+        print(f"{freq / 1e6:g} MHz: {100 * (abs(value) / abs(truth) - 1):+.3f}%, "
+              f"{np.degrees(np.angle(value / truth)):+.3f} deg")
+        assert abs(value) == pytest.approx(abs(truth), rel=2e-3)
+        assert np.degrees(np.angle(value / truth)) == pytest.approx(0.0, abs=0.1)
