@@ -221,8 +221,11 @@ def plot_band(records, values, path):
     for axis in (top, bottom):
         axis.set_xscale("log")
         axis.grid(True, which="both", alpha=0.3)
-    top.axhspan(-3, 3, color="0.9", zorder=0)
-    top.set_ylim(-15, 15)
+    # both axes at least as wide as the band's 3% and 3 deg targets, which are shaded
+    for axis in (top, bottom):
+        axis.axhspan(-3, 3, color="0.9", zorder=0)
+        low, high = axis.get_ylim()
+        axis.set_ylim(min(low, -4), max(high, 4))
     top.set_ylabel("|Z| error (%)")
     top.legend(fontsize=7, ncol=2, loc="upper right")
     bottom.set_ylabel("phase error (deg)")
@@ -434,10 +437,10 @@ def summary(z, freqs, antenna, clipped):
 
 
 def read_point(model, binary, params, trimmed, antenna, folder):
-    """One two-band model acquisition at the trimmed code; Z over the band through the calibration.
-
-    The die temperature given to the calibration is the one at which the read's parameters were fitted.
-    """
+    """One two-band model acquisition at the trimmed code; Z over the band through the calibration."""
+    # The model has no temperature of its own. Its Rf at each point is fitted there from the kit's
+    # res_high_po, so it moves from the trim's Rf by the kit's coefficient, which zf.rf_ratio applies
+    # (within 0.02% at tt from -40 to 125 C). The die temperature is therefore the read's fit temperature.
     result, calibration = trimmed
     folder.mkdir(parents=True, exist_ok=True)
     columns = model.two_band_acquisition(binary, params, result.code, antenna, folder)
@@ -750,7 +753,8 @@ Model sweeps
 {trim_table}
 
 {paragraph("The trim reads only the open pads and the board reference, so one trim of each process serves "
-           "every antenna. The channel's codes are those of the last run of signoff run signoff/saimp.toml.")}
+           "every antenna." + (" The channel's codes are those of the last run of signoff run signoff/saimp.toml."
+                               if values is not None else ""))}
 
 Band at the corners
 -------------------
