@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import csv
 import datetime
+import hashlib
 import json
 import math
 import pathlib
@@ -559,6 +560,10 @@ def utc(timestamp):
     return datetime.datetime.fromtimestamp(timestamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
+def digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest() if path.exists() else None
+
+
 def escape(text):
     return str(text).replace("|", "\\|")
 
@@ -844,6 +849,7 @@ def main():
             (BUILD / stale).unlink(missing_ok=True)
         values_path = LAST_RUN / "spec/values.csv"
         state = {"config": args.config, "started": utc(time.time()), **source_state(),
+                 "values_digest": digest(values_path),
                  "values_time": utc(values_path.stat().st_mtime) if values_path.exists() else None}
         failures, commands = [], []
 
