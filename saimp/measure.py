@@ -190,7 +190,8 @@ def divide_two_band(records, fires, **window):
         raise RecordError("the narrow and wide bands have different bins")
 
     # low bins from the wide band unless a wide record left the linear range
-    from_wide = (freq < CROSSOVER_HZ) & (not clipped_records)
+    # half a bin of margin, because the 1 MHz bin's frequency comes out a hair below 1e6
+    from_wide = (freq < CROSSOVER_HZ - 0.5 * (freq[1] - freq[0])) & (not clipped_records)
     z = np.where(from_wide, z_wide, z_narrow)
     return TwoBand(freq, z, from_wide, bool(clipped_records), clipped_records, excursions)
 

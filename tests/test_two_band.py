@@ -42,7 +42,8 @@ def test_bins_below_1_mhz_come_from_the_wide_band():
     _, z_wide = measure.divide(wide_a, wide_b, *FIRES[2:])
     assert not result.clipped
     assert result.clipped_records == ()
-    assert np.array_equal(result.from_wide, result.freq < 1e6)
+    assert np.array_equal(result.from_wide, np.round(result.freq) < 1e6)
+    assert not result.from_wide[np.argmin(np.abs(result.freq - 1e6))]
     assert np.array_equal(result.z[result.from_wide], z_wide[result.from_wide])
     assert np.array_equal(result.z[~result.from_wide], z_narrow[~result.from_wide])
     for target in (0.1e6, 0.6e6, 1e6, 10e6, 20e6):
