@@ -351,6 +351,7 @@ def main():
 
 
 if __name__ == "__main__":
+    channel.record_cpu_time()
     try:
         main()
     except (channel.ChannelError, measure.RecordError) as error:

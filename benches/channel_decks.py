@@ -1,11 +1,13 @@
 """Channel decks: trim reads and the acquisition"""
 
+import atexit
 import cmath
 import dataclasses
 import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -45,6 +47,23 @@ SIGNAL_NODES = ["vin", "ant", "xafe.vout", "xafe.sp", "xafe.sn", "xafe.sub_out",
 
 # columns of an acquisition's record
 ACQUISITION_COLUMNS = ["out", "fire", "sel", "zero", "busy", "wide", *TRIM_PINS, *SIGNAL_NODES]
+
+
+def record_cpu_time():
+    """Write the bench's CPU time, its own and its simulators', into its run folder when it exits.
+
+    The corner runs simulate several decks at once, so their wall time is no measure of their cost.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return
+
+    def write():
+        seconds = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+                      for field in ("ru_utime", "ru_stime"))
+        pathlib.Path(folder, "cpu_seconds.txt").write_text(f"{seconds:.1f}\n")
+
+    atexit.register(write)
 
 
 class ChannelError(RuntimeError):

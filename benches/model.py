@@ -512,6 +512,7 @@ def main():
 
 
 if __name__ == "__main__":
+    channel_decks.record_cpu_time()
     try:
         main()
     except (ModelBenchError, channel_decks.ChannelError, fit.FitError, model.ModelError,

@@ -114,10 +114,18 @@ make test               # unit tests, the drawn core, then signoff run on every 
 ```
 
 `make trim CORNER=tt` runs the production trim alone. `CORNER` is one of `tt`, `ss_cold` and
-`ff_hot`. `make sim` takes another antenna as `C0`, `PLASMA_HZ` and `COLLISION` (for example
-`make sim CORNER=tt C0=6p PLASMA_HZ=1.5e6 COLLISION=0.05`, or `PLASMA_HZ=0` for a bare capacitor),
-and judges |Z| against that antenna's model. `bash .ci/run` is what CI runs: it installs the
-Python packages, runs `make test` and prints the open items.
+`ff_hot`. `make sim` runs the two-band acquisition with Zf's calibration, and the same with 2 MHz
+and 10 MHz plasmas of the antenna's C0 beside it. It takes another antenna as `C0`, `PLASMA_HZ`
+and `COLLISION` (for example `make sim CORNER=tt C0=6p PLASMA_HZ=1.5e6 COLLISION=0.05`, or
+`make sim CORNER=tt C0=3.3p PLASMA_HZ=0` for a bare capacitor), judges |Z| against that antenna's
+model, and keeps its run in build/sim/ under a name of the corner and antenna, with the figures in
+`record.json` beside the decks. The wide pulse's V0 follows the antenna's plasma frequency as a
+host sets it (see Acquisition).
+
+`bash .ci/run` is what CI runs: it installs the Python packages into the virtual environment
+build/venv (the Makefile does the same for `make sim`, with apt's python3-venv where it is
+missing), puts the folder of ngspice ahead of any older Icarus or Verilator on PATH, runs
+`make test` and prints the open items.
 
 These targets run outside CI and write their records into `doc/`:
 
@@ -203,11 +211,51 @@ collision rate as options (`benches/channel.py --help`) or from `make sim`, with
 specification's antenna as the default, and judges |Z| against the antenna model of those values.
 A plasma frequency of 0 is a bare C0.
 
+### The band from 100 kHz to 20 MHz
+
+The narrow pulse carries 2% of its peak at 100 kHz, too little against the baseline's drift, so
+the band is read by the two-band acquisition (MODE high). The generator sends the narrow pulse at
+the first two FIREs and a Gaussian derivative of tau 200 ns, centred 1 us after FIRE and starting
+at FIRE, at the last two (WIDE high). The divide (`measure.divide_two_band`) takes every bin below
+1 MHz from the wide passes and every bin from 1 MHz up from the narrow ones. Below 1 MHz the wide
+pulse carries more energy than the narrow 50 mV pulse for any wide V0 above 1.01 mV.
+
+The wide pulse's V0 is the host's setting. Below the antenna's resonance Vout - Vant grows as
+Rf/R, and R falls as the plasma thickens, so the host lowers V0 as the resonance that the narrow
+band shows rises (`acquisition.wide_v0`):
+
+| Resonance | Wide V0 | Largest excursion in the wide passes (`channel`, worst of tt, ss_cold, ff_hot) |
+|---|---|---|
+| up to 0.7 MHz, or none (a bare capacitor) | 50 mV | 124 mV (the specification's antenna, 0.617 MHz) |
+| above 0.7 MHz | 50 mV x 0.7 MHz / resonance | 146 mV at 2 MHz (17.5 mV), 228 mV at 10 MHz (3.5 mV) |
+
+The divide flags a wide record whose OUT, less its baseline, leaves the subtractor's measured
+range of -75 mV to +375 mV from its rest (`benches/subtractor_range.sp`: the gain of the
+subtractor and buffer falls 1% at 83 mV below rest at ff_hot and at 413 mV above it at ss_cold).
+It then says which record left the range and takes every bin from the narrow band, whose error
+below 1 MHz is then that of the narrow pulse. The channel bench prints the flag as `wide_clipped`.
+
+Zf itself is known at the read's temperature. At the kept code the trim adds one read of the open
+pads and one of the reference with tones of 0.2 and 10 MHz at 25 mV together, and with the trim's
+1 MHz reads it fits Zf as (G + j w C) exp(j w D), where G is Rf's conductance and D a delay
+between the passes, and the open admittance as Go + j w Co + w^2 S C through that same Zf, where S
+is the skew between the subtractor's two inputs in pass A (`saimp/zf.py`). The divide then takes
+G at the die temperature that the host gives it, with res_high_po's coefficients from the kit
+(tc1 0.514e-3, tc2 1.22e-6 at 30 C), so Z = 1/(Yf(f, T)/H - Yopen) with H the ratio of pass B
+to pass A. A die temperature 5 C off moves the worst error over the band by at most 0.64% (ff_hot).
+The 1 MHz row of the specification stays on the standard divide through Zf,nom and the stored
+code, so it reads alike in the corner and mismatch runs.
+
+### Production trim
+
 Production trim reads a 1 MHz tone of 50 mV with the pads open and with a 10 pF board reference,
 at 27 C and 1.8 V. Each read starts with ZERO high, as the controller leaves it, and releases it
 after 2 us. It works in admittance, takes one secant step from the reset code with the
-measured slope, keeps the better of the two codes either side of zero and reads the open pads
-again at that code (`saimp/trim.py`).
+measured slope, reads the nearest code and its neighbour across zero unless the nearest code's
+residual is plainly the smaller, keeps the better and reads the open pads again at that code
+(`saimp/trim.py`). The reads settle for 4 us (12 us with an antenna) and fit four periods at
+10 ns steps; doc/trim_reads.rst gives the runs that show these move |Z| at 1 MHz by at most
+0.0007%.
 
 The trim reads and the acquisition are separate ngspice runs of the same header and netlist,
 which differ only in ideal sources and the co-simulated controller, so they draw the same
