@@ -656,13 +656,14 @@ def write(run, sweep_records, figures, origins, notes):
         model_row = next((row for row in sweep_records["conditions"]
                           if row["sweep"] == "corner" and row["params"] == corner), None)
         ok = model_row is not None and model_row["z_error_pct"] is not None
-        points = sweep.transistor_band(run.values)[corner]
+        worst, phase = run.value("z_error_band_worst", corner), run.value("phase_error_band_worst", corner)
         band_rows.append([corner, f"{model_row['z_error_pct']:+.2f}%" if ok else "failed",
                           f"{model_row['worst_pct']:+.2f}% at {model_row['worst_mhz']:.2f} MHz" if ok else "failed",
                           f"{run.value('z_error', corner):+.2f}%" if run.value("z_error", corner) is not None else "none",
-                          f"{max((error for _, error in points), key=abs):+.2f}%" if points else "none"])
+                          f"{worst:+.2f}%" if worst is not None else "none",
+                          f"{phase:+.2f} deg" if phase is not None else "none"])
     band_table = (grid(["Corner", "Model, 1 MHz", "Model, worst bin 0.1 to 20 MHz", "Channel, 1 MHz",
-                        "Channel, worst of 9 points"], band_rows) if band_rows else "")
+                        "Channel, worst bin 0.1 to 20 MHz", "Channel, worst phase"], band_rows) if band_rows else "")
     band = band_misses(run, rows)
     band_text = (f"In R1 the channel misses the project's 3% band rows at {joined(band)}, and signoff/pending "
                  "gives each cause." if band else "In R1 the channel holds every band row within 3%.")

@@ -4,6 +4,7 @@ import argparse
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
@@ -107,3 +108,36 @@ def test_bare_capacitor_without_its_leak_is_singular(tmp_path):
     lines = [line for line in channel_decks.antenna_lines(bare) if not line.startswith("RLEAK")]
     with pytest.raises(channel_decks.ChannelError, match="ngspice failed"):
         operating_point(tmp_path, lines)
+
+
+@pytest.mark.parametrize("text, draws", [(".param MC_MM_SWITCH=0\n", False), (".param mc_mm_switch = 1\n", True)])
+def test_mismatch_is_read_from_the_header(tmp_path, text, draws):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n" + text + ".temp 27\n")
+    assert channel.draws_mismatch(header) is draws
+
+
+def test_header_without_its_mismatch_switch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 27\n")
+    with pytest.raises(channel_decks.ChannelError, match="cannot tell"):
+        channel.draws_mismatch(header)
+
+
+def test_wide_v0_falls_above_the_knee():
+    knee = 0.7e6
+    assert channel_decks.wide_v0(0) == pytest.approx(50e-3)
+    assert channel_decks.wide_v0(0.617e6) == pytest.approx(50e-3)
+    assert channel_decks.wide_v0(2e6) == pytest.approx(50e-3 * knee / 2e6)
+    assert channel_decks.wide_v0(10e6) == pytest.approx(3.5e-3)
+    with pytest.raises(ValueError):
+        channel_decks.wide_v0(-1.0)
+
+
+def test_four_passes_follow_the_first_two():
+    two, four = channel_decks.fire_times(2), channel_decks.fire_times(4)
+    assert four[:2] == two
+    steps = np.diff(four)
+    assert steps == pytest.approx([steps[0]] * 3)
+    with pytest.raises(ValueError):
+        channel_decks.fire_times(3)
