@@ -20,24 +20,26 @@ The cells saimp_bias and saimp_driver had a layout key in the configuration at t
 and were simulated extracted, with every other cell from its schematic. The run's table still marks
 every row as schematic, because each bench also holds cells that are not drawn yet.
 
-===============  ===============  ===============  =====================  ====================  ==============  ================  ===============  ============  ========  ===========  =========  ============
-Case             Driver UGF       Driver PM        Subtractor PM, record  Subtractor PM, reset  Start-up, 1 us  Start-up, 100 us  Select Ron       Trim wRC      Power     \|Z\| error  Trim code  Phase error
-===============  ===============  ===============  =====================  ====================  ==============  ================  ===============  ============  ========  ===========  =========  ============
-Limit            at least 50 MHz  at least 50 deg  at least 50 deg        at least 50 deg       at most 5 us    at most 5 us      at most 600 Ohm  at most 0.05  reported  within 3%    3 to 28    within 3 deg
-slow_cold        68.9 MHz         73.5 deg         73.4 deg               58.6 deg              0.00 us         0.00 us           402 Ohm          0.0265        1.88 mW   +0.13%       4          +0.51 deg
-fast_hot_low     119.8 MHz        69.0 deg         71.7 deg               55.1 deg              0.00 us         0.00 us           124 Ohm          0.0048        4.60 mW   -0.54%       28         +0.41 deg
-ss_rc_low_cold   108.3 MHz        67.1 deg         69.5 deg               55.6 deg              0.00 us         0.00 us           402 Ohm          0.0202        2.97 mW   +0.54%       28         +0.32 deg
-ss_rc_low_hot    122.7 MHz        67.1 deg         70.5 deg               59.0 deg              0.00 us         0.00 us           204 Ohm          0.0089        5.23 mW   -0.84%       28         -0.01 deg
-ff_rc_high_cold  78.2 MHz         77.6 deg         73.6 deg               57.8 deg              0.00 us         0.00 us           49 Ohm           0.0030        2.41 mW   -0.82%       4          -0.24 deg
-ff_rc_high_hot   81.4 MHz         76.2 deg         75.1 deg               58.6 deg              0.00 us         0.00 us           65 Ohm           0.0032        3.80 mW   -0.86%       4          +1.77 deg
-===============  ===============  ===============  =====================  ====================  ==============  ================  ===============  ============  ========  ===========  =========  ============
+===============  ===============  ===============  =====================  ====================  ==============  ================  ===============  ============  ========  ===========  =========  ============  ================  ==================  ==============
+Case             Driver UGF       Driver PM        Subtractor PM, record  Subtractor PM, reset  Start-up, 1 us  Start-up, 100 us  Select Ron       Trim wRC      Power     \|Z\| error  Trim code  Phase error   Band \|Z\| worst  Band phase worst    Wide excursion
+===============  ===============  ===============  =====================  ====================  ==============  ================  ===============  ============  ========  ===========  =========  ============  ================  ==================  ==============
+Limit            at least 50 MHz  at least 50 deg  at least 50 deg        at least 50 deg       at most 5 us    at most 5 us      at most 600 Ohm  at most 0.05  reported  within 3%    3 to 28    within 3 deg  within 3%         within 3 deg        at most 300 mV
+slow_cold        68.9 MHz         73.5 deg         73.4 deg               58.6 deg              0.00 us         0.00 us           402 Ohm          0.0265        1.88 mW   +0.11%       4          +0.52 deg     -2.73%            -2.04 deg           124 mV
+fast_hot_low     119.8 MHz        69.0 deg         71.7 deg               55.1 deg              0.00 us         0.00 us           124 Ohm          0.0048        4.60 mW   -0.56%       28         +0.42 deg     -1.55%            -1.34 deg           122 mV
+ss_rc_low_cold   108.3 MHz        67.1 deg         69.5 deg               55.6 deg              0.00 us         0.00 us           402 Ohm          0.0202        2.97 mW   +0.53%       28         +0.34 deg     -2.26%            -4.59 deg (missed)  123 mV
+ss_rc_low_hot    122.7 MHz        67.1 deg         70.5 deg               59.0 deg              0.00 us         0.00 us           204 Ohm          0.0089        5.23 mW   -0.85%       28         +0.00 deg     -2.41%            -2.06 deg           122 mV
+ff_rc_high_cold  78.2 MHz         77.6 deg         73.6 deg               57.8 deg              0.00 us         0.00 us           49 Ohm           0.0030        2.41 mW   -0.84%       4          -0.22 deg     -0.71%            -1.17 deg           123 mV
+ff_rc_high_hot   81.4 MHz         76.2 deg         75.1 deg               58.6 deg              0.00 us         0.00 us           65 Ohm           0.0032        3.80 mW   -0.88%       4          +1.78 deg     -0.88%            -0.47 deg           124 mV
+===============  ===============  ===============  =====================  ====================  ==============  ================  ===============  ============  ========  ===========  =========  ============  ================  ==================  ==============
 
 The subtractor bench judges both of its modes. The subtractor's pm_deg is the worse of the two
 columns above. The specification states supply power at the typical corner only, so it is
 reported here. The select Ron, trim wRC, trim code and phase error limits are the project's own
 rows.
 
-No block stops working and no row is missed at any of the six cases.
+These cases stop a block or miss a row:
+
+- Band phase worst is -4.59 deg at ss_rc_low_cold, outside its limit (within 3 deg)
 
 The ngspice logs of every channel run were checked: the trim reads ran at 27 C and the acquisition
 at the temperature of its case.
@@ -50,18 +52,16 @@ and benches of ``signoff/saimp.toml`` with its own corners and rows. It is kept 
 ``signoff/``, so CI does not run it. ``make crossings`` checks it with ``signoff validate``, runs
 the short benches and then the channel, and writes this file with ``doc/tables.py``.
 
-``signoff sim crossings/saimp_crossings.toml driver_loop subtractor_loop startup switches power -j 3
---out build/crossings/short/run`` was started at 2026-12-25 14:53 UTC on commit 0ad9730 (Widen the
-subtractor's cascodes and sinks, put the trim switches' wells on VDD, so the reading no longer
-depends on the pulse's amplitude at ff_hot), with uncommitted changes in signoff/pending (1 file
-changed, 1 insertion(+), 6 deletions(-)). Untracked files then were crossings/saimp_crossings.toml.
-The sources have changed since the run started (now at commit 0952801, with no uncommitted changes).
-signoff copied the cell netlists when the run started, so the figures are those of the circuits
-named above, and a new run may differ.
+``signoff sim crossings/saimp_crossings.toml driver_loop subtractor_loop startup switches power -j 2
+--out build/crossings/short/run`` was started at 2026-12-26 04:36 UTC on commit 205aa11 (Copy the
+benches into the crossings configuration again and add the band's rows there), with no uncommitted
+changes to cells, benches, saimp, rtl, signoff or crossings. The sources have changed since the run
+started (now at commit 731b785, with no uncommitted changes). signoff copied the cell netlists when
+the run started, so the figures are those of the circuits named above, and a new run may differ.
 
-``signoff sim crossings/saimp_crossings.toml channel -j 3 --out build/crossings/channel/run`` was
-started at 2026-12-25 14:55 UTC on commit ef0d7a4 (Check the klayout module, magic and netgen in
-CI), with no uncommitted changes to cells, benches, saimp, rtl, signoff or crossings. Untracked
-files then were crossings/saimp_crossings.toml. The sources have changed since the run started (now
-at commit 0952801, with no uncommitted changes). signoff copied the cell netlists when the run
-started, so the figures are those of the circuits named above, and a new run may differ.
+``signoff sim crossings/saimp_crossings.toml channel -j 2 --out build/crossings/channel/run`` was
+started at 2026-12-26 04:39 UTC on commit 205aa11 (Copy the benches into the crossings configuration
+again and add the band's rows there), with no uncommitted changes to cells, benches, saimp, rtl,
+signoff or crossings. The sources have changed since the run started (now at commit 731b785, with no
+uncommitted changes). signoff copied the cell netlists when the run started, so the figures are
+those of the circuits named above, and a new run may differ.
