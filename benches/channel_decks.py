@@ -23,6 +23,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PARENTS = ["cells/saimp_subtractor.spice", "cells/saimp_afe.spice"]
 
+# With the co-simulated clock the clock's edges set the time step. Played back, the maximum step
+# does, and 20 ns reads |Z| at 1 MHz within 0.015% and 0.022 deg of 5 ns at tt, and 10 and 20 MHz
+# within 0.001%, at a third of the time.
+ACQUISITION_MAX_STEP = "5n"
+PLAYED_BACK_MAX_STEP = "20n"
+
 FIRE_TOLERANCE = 1e-9
 BRIDGE_EDGE = 100e-12
 WINDOW_SHIFT = 20e-9
@@ -425,7 +431,7 @@ def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0, passes=2, wid
               "RIN vin_src vin 50",
               "",
               ".control",
-              f"tran 1n {end:.4e} 0 5n",
+              f"tran 1n {end:.4e} 0 {PLAYED_BACK_MAX_STEP if played_back else ACQUISITION_MAX_STEP}",
               f"wrdata {tag}.txt " + " ".join(f"v({node})" for node in ACQUISITION_COLUMNS),
               ".endc",
               ".end"]
