@@ -24,8 +24,8 @@ KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs
 PARENTS = ["cells/saimp_subtractor.spice", "cells/saimp_afe.spice"]
 
 # With the co-simulated clock the clock's edges set the time step. Played back, the maximum step
-# does, and 20 ns reads |Z| at 1 MHz within 0.015% and 0.022 deg of 5 ns at tt, and 10 and 20 MHz
-# within 0.001%, at a third of the time.
+# does: 20 ns reads |Z| at 1 MHz within 0.006% and 0.016 deg of 2.5 ns at tt (5 ns within 0.020%
+# and 0.037 deg), and 10 and 20 MHz within 0.001%, in a third of the time of 5 ns.
 ACQUISITION_MAX_STEP = "5n"
 PLAYED_BACK_MAX_STEP = "20n"
 
