@@ -111,7 +111,8 @@ def linearity(conditions, antenna):
     for v0 in (channel.PULSE_V0, SMALL_V0):
         say(f"acquisition with V0 = {v0 * 1e3:.0f} mV at code {LINEARITY_CODE}")
         tag = f"acq_{v0 * 1e3:.0f}mv"
-        columns = channel.acquisition(conditions, LINEARITY_CODE, antenna, tag=tag, v0=v0, played_back=True)
+        columns = channel.acquisition(conditions, LINEARITY_CODE, antenna, tag=tag, v0=v0)
+        check_fire(columns, conditions)
         out = (columns["time"], columns["out"])
         fire_a, fire_b = channel.fire_times()
         freq, z = measure.divide(out, out, fire_a, fire_b)

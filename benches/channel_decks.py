@@ -14,10 +14,10 @@ import numpy as np
 
 from saimp import measure, trim, zf
 from saimp.acquisition import (  # noqa: F401
-    BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
-    REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_MAX_STEP, SINE_PERIODS, SINE_ZERO_RELEASE, START_AT,
-    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, WIDE_V0, ZERO_CYCLES, fire_times, sine_settle,
-    wide_v0)
+    BOARD_CAP, CALIBRATION_TONES, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0,
+    RECORD_CYCLES, REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_MAX_STEP, SINE_PERIODS, SINE_ZERO_RELEASE,
+    START_AT, SYNC_CYCLES, TONE_AMPLITUDE, TONE_SETTLE, TONE_WINDOW, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU,
+    WIDE_V0, ZERO_CYCLES, fire_times, sine_settle, wide_v0)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -36,11 +36,6 @@ PAD_CAP = 2e-12
 ADC_CAP = 5e-12
 LEAK_RESISTANCE = 1e12
 
-# feedback calibration tones, read together at the kept code beside the trim's 1 MHz reads
-EXTRA_TONES = (0.2e6, 10e6)
-TONE_AMPLITUDE = 25e-3
-TONE_SETTLE = 6e-6
-TONE_WINDOW = 5e-6
 TONE_STEP = "2n"
 
 # digital pins driven through kit buffers, in the order of the controller's outputs
@@ -236,7 +231,7 @@ def sine_read(conditions, load, code, antenna, vdd=1.8, temp=27.0, freq=1e6, tag
     return 1.0 / z
 
 
-def tone_ratios(conditions, load, code, antenna, freqs=EXTRA_TONES, vdd=1.8, temp=27.0, tag="", report=None):
+def tone_ratios(conditions, load, code, antenna, freqs=CALIBRATION_TONES, vdd=1.8, temp=27.0, tag="", report=None):
     """Ratio B/A at several tones read together, with the select held in each pass."""
     spectra = {}
     for sel in (0, 1):
@@ -287,8 +282,8 @@ def calibrate_feedback(conditions, code, antenna, one_mhz=None, vdd=1.8, temp=27
              for load in ("open", "ref")}
 
     # a 1 MHz read returns Yf,nom A/B
-    freqs = [1e6, *EXTRA_TONES]
-    ratios = {load: [1.0 / (measure.zf_nominal(1e6) * one_mhz[load]), *(extra[load][f] for f in EXTRA_TONES)]
+    freqs = [1e6, *CALIBRATION_TONES]
+    ratios = {load: [1.0 / (measure.zf_nominal(1e6) * one_mhz[load]), *(extra[load][f] for f in CALIBRATION_TONES)]
               for load in ("open", "ref")}
     try:
         calibration = zf.calibrate(freqs, ratios["ref"], ratios["open"], reference_admittance(np.array(freqs)),

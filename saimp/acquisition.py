@@ -38,6 +38,12 @@ SINE_SETTLE_ANTENNA = 12e-6  # eight L/R constants of the bench antenna's ring (
 SINE_PERIODS = 4  # a line fitted alongside takes up the slow drift, so four read within 0.002% of eight
 SINE_MAX_STEP = 10e-9  # 100 points a period reads the pads and reference within 0.001% of 2 ns steps
 
+# feedback calibration tones, read together at the kept code beside the trim's 1 MHz reads
+CALIBRATION_TONES = (0.2e6, 10e6)
+TONE_AMPLITUDE = 25e-3
+TONE_SETTLE = 6e-6
+TONE_WINDOW = 5e-6
+
 # board
 BOARD_CAP = 100e-9
 REFERENCE_CAP = 10e-12

@@ -9,9 +9,10 @@ import numpy as np
 
 from saimp import measure, trim as trim_search, zf
 from saimp.acquisition import (  # noqa: F401
-    BOARD_CAP, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0, RECORD_CYCLES,
-    REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_ZERO_RELEASE, START_AT,
-    SYNC_CYCLES, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, fire_times, sine_settle, wide_v0)
+    BOARD_CAP, CALIBRATION_TONES, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0,
+    RECORD_CYCLES, REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_ZERO_RELEASE, START_AT,
+    SYNC_CYCLES, TONE_AMPLITUDE, TONE_SETTLE, TONE_WINDOW, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, fire_times,
+    sine_settle, wide_v0)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/saimp_model_tb.sv", ROOT / "model/saimp_afe_model.sv", ROOT / "rtl/saimp_ctrl.sv"]
@@ -20,12 +21,6 @@ TOP = "saimp_model_tb"
 LOADS = {"open": 0, "ref": 1, "antenna": 2}
 COLUMNS = ["time", "out", "fire", "sel", "zero", "busy", "vout", "ant", "wide"]
 LOGIC_COLUMNS = ("fire", "sel", "zero", "busy", "wide")
-
-# feedback calibration tones, read together at the kept code as the channel's tone reads are
-TONES = (0.2e6, 10e6)
-TONE_AMPLITUDE = 25e-3
-TONE_SETTLE = 6e-6
-TONE_WINDOW = 5e-6
 
 
 class ModelError(RuntimeError):
@@ -146,7 +141,7 @@ def sine_read(binary, params_path, load, code, antenna, folder, freq=1e6):
     return complex(1.0 / z)
 
 
-def tone_ratios(binary, params_path, load, code, antenna, folder, freqs=TONES):
+def tone_ratios(binary, params_path, load, code, antenna, folder, freqs=CALIBRATION_TONES):
     """Ratio B/A at several tones read together, with the select held in each pass."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -198,8 +193,8 @@ def calibrate(binary, params_path, result, antenna, folder):
     extra = {load: tone_ratios(binary, params_path, load, result.code, antenna, folder) for load in ("open", "ref")}
 
     # a 1 MHz read returns Yf,nom A/B
-    freqs = [1e6, *TONES]
-    ratios = {load: [1.0 / (measure.zf_nominal(1e6) * one_mhz[load]), *(extra[load][f] for f in TONES)]
+    freqs = [1e6, *CALIBRATION_TONES]
+    ratios = {load: [1.0 / (measure.zf_nominal(1e6) * one_mhz[load]), *(extra[load][f] for f in CALIBRATION_TONES)]
               for load in ("open", "ref")}
     try:
         return zf.calibrate(freqs, ratios["ref"], ratios["open"], reference_admittance(np.array(freqs)),

@@ -258,11 +258,12 @@ residual is plainly the smaller, keeps the better and reads the open pads again 
 0.0007%.
 
 The corner runs of the `channel` bench co-simulate the controller's RTL with its clock, and run
-the two-band acquisition, Zf's calibration and the untrimmed read. The mismatch samples, the
-`linearity` bench and the dense plasmas beside each corner run play the controller's designed
-sequence back on the kit buffers' inputs instead, because the clock's edges set ngspice's time step
-and make a co-simulated acquisition take nearly three times as long. The played-back sequence
-equals the RTL's within 1 ns at every edge (`tests/test_played_back.py`), and at tt it read |Z| at
+the two-band acquisition, Zf's calibration and the untrimmed read, and the `linearity` and `model`
+benches co-simulate it too. The mismatch samples and the dense plasmas beside each corner run play
+the controller's designed sequence back on the kit buffers' inputs instead, because the clock's
+edges set ngspice's time step and make a co-simulated acquisition take about eight times as long
+as a played-back one at 20 ns steps. The played-back sequence equals the RTL's within 1 ns at every
+edge (`tests/test_played_back.py`), and at tt a played-back acquisition at 5 ns steps read |Z| at
 1 MHz within 0.0004% and 0.003 deg of the co-simulated run. The mismatch samples keep the standard
 two passes and skip the untrimmed read, which no row asks of them.
 
