@@ -410,7 +410,8 @@ def played_back_lines(code, passes):
     return lines
 
 
-def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0, passes=2, wide_v0=WIDE_V0, played_back=False):
+def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0, passes=2, wide_v0=WIDE_V0, played_back=False,
+                max_step=None):
     """One acquisition at the corner's supply and temperature, with the controller acting.
 
     Two passes with MODE low, or the two-band acquisition's four with MODE high. Played back, the
@@ -426,7 +427,7 @@ def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0, passes=2, wid
               "RIN vin_src vin 50",
               "",
               ".control",
-              f"tran 1n {end:.4e} 0 {PLAYED_BACK_MAX_STEP if played_back else ACQUISITION_MAX_STEP}",
+              f"tran 1n {end:.4e} 0 {max_step or (PLAYED_BACK_MAX_STEP if played_back else ACQUISITION_MAX_STEP)}",
               f"wrdata {tag}.txt " + " ".join(f"v({node})" for node in ACQUISITION_COLUMNS),
               ".endc",
               ".end"]

@@ -456,7 +456,6 @@ def compare(params_path, conditions, antenna, acquisition_future):
     say(f"transistor open read: Y = {y_open_transistor.real:.4e} {y_open_transistor.imag:+.4e}j S")
     figure("y_open_diff_pct", 100 * (abs(y_open_model) / abs(y_open_transistor) - 1))
     transistor_columns = acquisition_future.result()
-    figure("transistor_fire_error_ns", channel.check_fire(transistor_columns, conditions) * 1e9)
 
     # same divide and open subtraction for both
     freqs = [1e6, 10e6]
@@ -495,8 +494,11 @@ def main():
         # start the transistor acquisition first, because it is the longest run
         acquisition = None
         if not args.fit_only:
-            say(f"transistor acquisition at code {CODE}, {conditions.vdd:g} V, {conditions.temp:g} C")
-            acquisition = background.submit(channel_decks.acquisition, conditions, CODE, antenna)
+            # The controller's sequence is played back at the co-simulated run's step, which reads |Z| at
+            # 1 MHz alike within 0.0004%, because the model runs the controller's RTL itself.
+            say(f"transistor acquisition at code {CODE}, {conditions.vdd:g} V, {conditions.temp:g} C, sequence played back")
+            acquisition = background.submit(channel_decks.acquisition, conditions, CODE, antenna, played_back=True,
+                                            max_step=channel_decks.ACQUISITION_MAX_STEP)
 
         # block AC runs and the fit
         say(f"block AC runs at {conditions.vdd:g} V, {conditions.temp:g} C")

@@ -321,8 +321,8 @@ list and documents and by re-dividing the acquisitions of its clean-clone CI run
 and the plan's revision for the band, the drawn front end and power-down was reviewed by hand
 calculation. The numbers below are those of that review, the design review of the plan, sections
 "Review of the specification as built" and "Review of the plan's revision". The figures after the
-fix come from ``signoff sim signoff/saimp.toml channel --corner C --samples 0`` on commit 205aa11's
-channel code, with saimp_driver and saimp_bias extracted and every other block as its schematic.
+fix come from the clean-clone CI run named in the README (``signoff run signoff/saimp.toml``), with
+saimp_driver and saimp_bias extracted and every other block as its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -359,7 +359,7 @@ channel code, with saimp_driver and saimp_bias extracted and every other block a
        the divide, with the kit's coefficients of res_high_po.
      - The band rows at 0.1 and 0.2 MHz (-0.16% worst). With the die temperature given 5 C low
        and high, the worst over the band reads -0.65 and -0.65% at tt, -2.73 and -2.73% at ss_cold
-       and -0.35 and +0.30% at ff_hot, against -0.65, -2.73 and +0.29% (``die_temperature_low``
+       and -0.35 and +0.32% at ff_hot, against -0.65, -2.73 and +0.30% (``die_temperature_low``
        and ``_high``).
    * - 23
      - The phase of Z drifted in proportion to frequency, to -6.2, -8.7 and -4.9 deg at 20 MHz.
@@ -377,9 +377,9 @@ channel code, with saimp_driver and saimp_bias extracted and every other block a
    * - 25
      - ``make test`` took 186 core-minutes, 63% of each channel point in the trim's tone reads.
      - serious
-     - The trim's reads are shorter (doc/trim_reads.rst), and the mismatch and linearity runs play
-       the controller's designed sequence back in place of its co-simulated RTL and clock, whose
-       edges set the acquisition's time step.
+     - The trim's reads are shorter (doc/trim_reads.rst), and the mismatch samples, the dense
+       plasmas and the model bench's transistor side play the controller's designed sequence back
+       in place of its co-simulated RTL and clock, whose edges set the acquisition's time step.
      - The README's table of core-minutes per bench; ``tests/test_played_back.py`` holds the
        played-back sequence to the RTL's within 1 ns.
    * - 26

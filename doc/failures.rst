@@ -319,9 +319,12 @@ Acquisition time set by the clock's edges
    10 or 20 ns changed nothing, and 2 ns edges in place of 0.5 ns saved 10%. The same analog
    circuit driven by the controller's designed sequence, played back on the kit buffers' inputs,
    took 57 s in 21,000 steps and read |Z| at 1 MHz within 0.0004% and 0.003 deg of the
-   co-simulated run. The mismatch and linearity runs and the dense plasmas' acquisitions play the
-   sequence back; the corner runs keep the controller's RTL and clock, and
-   ``tests/test_played_back.py`` holds the played-back sequence to the RTL's.
+   co-simulated run. The mismatch samples, the dense plasmas' acquisitions and the model bench's
+   transistor side play the sequence back; the corner runs and the linearity bench keep the
+   controller's RTL and clock, and ``tests/test_played_back.py`` holds the played-back sequence to
+   the RTL's. Played back at 20 ns steps, the linearity bench read -0.48% and 0.71 deg at ss_cold
+   against -0.40% and 0.56 deg co-simulated, because its figure is a small difference of two reads,
+   so it stays co-simulated.
 
 Band at 20 MHz at ss_cold (margin 0.27%)
    After the calibration the worst bin at ss_cold is -2.73% at 20 MHz. The tone reads see Zf at

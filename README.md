@@ -28,48 +28,58 @@ error at 1 MHz must stay within 3% over 1.62 to 1.98 V and -40 to 125 C.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/saimp.toml` at the three corners of
-the specification: the clean-clone CI run of commit fe3bd71, whose figures the later clean-clone
-runs repeated exactly. saimp_driver and saimp_bias are
+the specification: the clean-clone CI run of commit @@COMMIT@@. saimp_driver and saimp_bias are
 simulated from their extracted layouts (capacitance only), and every other block from its
 schematic with estimated wire loads, so each row's source is "extracted core, schematic rest". The
 channel figures come from the whole channel in ngspice with every analog block as transistors and
-the controller's RTL acting through Icarus co-simulation. The model rows set the real-number
-model against those transistors, and the controller's rows come from its RTL, its routed netlist
-and the flow.
+the controller's RTL acting through Icarus co-simulation, except the mismatch samples and the dense
+plasmas, which play its designed sequence back (see Acquisition). The model rows set the
+real-number model against those transistors, and the controller's rows come from its RTL, its
+routed netlist and the flow.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| \|Z\| error at 1 MHz after trim | -0.08% | 0.13% | 0.21% | 1.5% at tt, 3% at every corner |
-| \|Z\| error at 1 MHz, mean and 3 sigma over 10 mismatch samples (tt, trimmed at 27 C), worst of -40 C and 125 C | -0.40% | | | 3% |
-| Phase error of Z at 1 MHz after trim | -0.23 deg | 0.51 deg | 0.06 deg | 3 deg (project) |
+| \|Z\| error at 1 MHz after trim | -0.09% | 0.11% | 0.20% | 1.5% at tt, 3% at every corner |
+| \|Z\| error at 1 MHz, mean and 3 sigma over 10 mismatch samples (tt, trimmed at 27 C), worst of -40 C and 125 C | -0.39% | | | 3% |
+| Phase error of Z at 1 MHz after trim | -0.21 deg | 0.52 deg | 0.08 deg | 3 deg (project) |
 | \|Z\| error at 10 MHz after trim | -0.14% | -0.27% | -0.29% | 3% (stretch) |
-| Worst \|Z\| error over 0.1 to 20 MHz after trim | 1.57% | -11.8% | 4.42% | 3% (project, missed) |
-| \|Z\| at 1 MHz, V0 of 50 mV against 10 mV (code 16, no trim) | -0.11% | -0.40% | 0.13% | 0.2% (project) |
+| Worst \|Z\| error over every bin from 0.1 to 20 MHz after trim, two-band acquisition | -0.65% (20 MHz) | -2.73% (20 MHz) | 0.30% | 3% (project) |
+| Worst phase error of Z over every bin from 0.1 to 20 MHz | -0.32 deg | -2.04 deg | -0.53 deg | 3 deg (project) |
+| \|Z\| error at 0.1, 0.6 and 20 MHz | -0.08, -0.13, -0.65% | -0.14, -1.46, -2.73% | -0.09, -0.16, -0.17% | 3% (project) |
+| Largest excursion in the wide passes: the antenna, 2 MHz and 10 MHz plasmas at the host's V0 | 121, 145, 212 mV | 124, 146, 192 mV | 121, 144, 227 mV | at most 300 mV (project) |
+| Worst \|Z\| error over the band with 2 MHz and 10 MHz plasmas (collision 0.17) | 2.13%, -1.71% | 5.80%, 3.12% | -1.51%, -2.09% | 3% (project, missed at ss_cold) |
+| Worst \|Z\| error over the band with the die temperature given 5 C low and high | -0.65%, -0.65% | -2.73%, -2.73% | -0.35%, 0.32% | reported |
+| \|Z\| at 1 MHz, V0 of 50 mV against 10 mV (code 16, no trim) | @@AG_TT@@ | @@AG_SS@@ | @@AG_FF@@ | 0.2% (project) |
 | \|Z\| error at 1 MHz before trim (reset code, no open subtraction) | -30.7% | -21.9% | -38.2% | reported |
 | Driver open-loop UGF, loaded, lowest case | 100.1 MHz | 68.9 MHz | 137.6 MHz | at least 50 MHz |
 | Driver loop phase margin, lowest case | 73.1 deg | 73.5 deg | 69.5 deg | at least 50 deg |
 | Subtractor loop phase margin, worse of recording and reset | 55.6 deg | 58.6 deg | 54.3 deg | at least 50 deg |
 | Bias start-up after 1.62 V, 1 us and 100 us ramps | 0 us | 0 us | 0 us | at most 5 us |
 | Supply power | 3.31 mW | 1.88 mW | 6.15 mW | at most 7 mW at tt |
-| Largest excursion from bias during the pulse | 114 mV | 113 mV | 116 mV | at most 300 mV |
+| Largest excursion from bias during the narrow pulse | 114 mV | 113 mV | 116 mV | at most 300 mV |
 | Driver output offset, mean - 3 sigma and mean + 3 sigma over 10 samples | -3.5 mV, 5.2 mV | | | reported |
 | Input-referred noise at 1 MHz (estimate from .noise) | 53 nV/rtHz | 50 nV/rtHz | 60 nV/rtHz | 20 nV/rtHz (stretch, missed) |
 | Stored trim code | 15 | 4 | 28 | 3 to 28 |
 | Drawn area, driver and bias | 6287 um2, 1184 um2 | | | reported |
 | Model \|Z\| at 1 MHz against the transistors (code 16, each with its own open read) | 0.25% | 0.74% | -0.18% | 1% (goal 0.3%) |
-| Model tone read with the antenna against the transistors' AC, no open subtraction | -0.007% | -0.025% | -0.002% | 0.3% (project) |
-| Model open admittance against the transistors' | 0.002% | -0.26% | 0.014% | 1% (project) |
+| Model tone read with the antenna against the transistors' AC, no open subtraction | -0.006% | -0.022% | -0.002% | 0.3% (project) |
+| Model open admittance against the transistors' | -0.002% | -0.26% | 0.009% | 1% (project) |
 | Model's trim span, half of codes 0 to 31 against their middle | 16.3% | 16.6% | 16.0% | 15% to 17% (project) |
 | Controller bench failures, RTL and routed netlist | 0 | | | 0 |
 | Controller outputs unknown after reset, RTL and routed netlist | 0 | | | 0 |
 | Routed controller: DRC and antenna violations | 0 | | | 0 |
-| Routed controller: setup and hold slack, slow corner (ss, 1.60 V) | 35.93 ns, 0.524 ns | | | at least 0 |
-| Routed controller: setup and hold slack, fast corner (ff, 1.95 V) | 38.61 ns, 0.110 ns | | | at least 0 |
+| Routed controller: setup and hold slack, slow corner (ss, 1.60 V) | 36.23 ns, 0.527 ns | | | at least 0 |
+| Routed controller: setup and hold slack, fast corner (ff, 1.95 V) | 38.69 ns, 0.110 ns | | | at least 0 |
 
 Supply power at ss_cold and ff_hot is read from the power bench's logs of the same run, which runs
 at every corner for the supply-current row, while the specification's power row judges tt alone.
-The |Z| error holds within 3% from 1 MHz to 15 MHz at every corner. Below 1 MHz and at 20 MHz it
-does not yet, and `signoff/pending` gives each miss with its cause.
+The band figures come from the two-band acquisition through Zf's calibration with the die
+temperature given exactly, so |Z| holds within 3% and its phase within 3 deg over every bin from
+100 kHz to 20 MHz at the three corners. The same run before this acquisition (the clean-clone CI
+run of commit 00b6ad7) read 1.57%, -11.8% and 4.42% and -6.2, -8.7 and -4.9 deg at 20 MHz. At the
+crossings one case misses the phase (doc/crossings.rst), and with the denser plasmas the worst bin
+at the antenna's resonance misses at ss_cold; `signoff/pending` gives each with its cause.
+`make sim CORNER=tt C0=3.3p PLASMA_HZ=0`, a bare 3.3 pF capacitor, read @@BARE@@.
 
 The drawn core passes `signoff run signoff/saimp_core.toml`, which ends SIGNOFF PASS: zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, capacitance
@@ -97,12 +107,21 @@ of pad and inputs at ANT pull the channel's curve below the model above the reso
 The run ends `SIGNOFF PASS`, and so does `signoff run signoff/saimp_core.toml`. The model figures
 compare the model with the transistors at each corner, and the controller's come from its one run
 in Verilator, Icarus and OpenROAD, apart from the analog corners. Four planted faults are each
-caught: the subtractor OTA without its output capacitor (subtractor phase margin 45.8 deg), the
-trim's bit 4 with 8 units (the model's trim span 12.5% at ff_hot), the sequencer started by START's level
-(3280 failed checks) and the driver's pair drawn without its deep n-well (LVS). The stretch and
-project rows that are missed, and why, stand in `signoff/pending`. `bash .ci/run` on a clean clone
-with an empty HOME was green, with `make test` taking 28 min of wall time on 8 cores. Most of it
-is the channel and model benches' transistor acquisitions.
+caught: @@FAULTS@@. The stretch and project rows that are missed, and why, stand in
+`signoff/pending`.
+
+### CI's time
+
+`bash .ci/run` on a clean clone of commit @@COMMIT@@, with an empty HOME and PATH starting at
+/usr/bin, was green. `make test` took @@WALL@@ s of wall time on 8 cores and @@CPU@@ core-minutes of CPU
+time (user and system, from bash's `times` around it), against 1,699 s and 186 core-minutes in the
+clean-clone CI run of commit 00b6ad7, before the trim's reads were cut. The table gives each
+bench's share, written by `python3 doc/ci_time.py build/signoff --total @@CPU@@` from that run's
+folders. The `channel` and `model` benches record their own CPU time with their simulators'; every
+other run is one thread and its wall time stands for its CPU time, which slightly overstates it
+while eight benches share the machine.
+
+@@TABLE@@
 
 ## Running it
 
@@ -242,7 +261,7 @@ between the passes, and the open admittance as Go + j w Co + w^2 S C through tha
 is the skew between the subtractor's two inputs in pass A (`saimp/zf.py`). The divide then takes
 G at the die temperature that the host gives it, with res_high_po's coefficients from the kit
 (tc1 0.514e-3, tc2 1.22e-6 at 30 C), so Z = 1/(Yf(f, T)/H - Yopen) with H the ratio of pass B
-to pass A. A die temperature 5 C off moves the worst error over the band by at most 0.64% (ff_hot).
+to pass A. With the die temperature given 5 C low or high, the worst error over the band moves by less than 0.001% at tt and ss_cold, and at ff_hot reads -0.35% and +0.32% against +0.30%.
 The 1 MHz row of the specification stays on the standard divide through Zf,nom and the stored
 code, so it reads alike in the corner and mismatch runs.
 
@@ -258,14 +277,17 @@ residual is plainly the smaller, keeps the better and reads the open pads again 
 0.0007%.
 
 The corner runs of the `channel` bench co-simulate the controller's RTL with its clock, and run
-the two-band acquisition, Zf's calibration and the untrimmed read, and the `linearity` and `model`
-benches co-simulate it too. The mismatch samples and the dense plasmas beside each corner run play
-the controller's designed sequence back on the kit buffers' inputs instead, because the clock's
-edges set ngspice's time step and make a co-simulated acquisition take about eight times as long
-as a played-back one at 20 ns steps. The played-back sequence equals the RTL's within 1 ns at every
-edge (`tests/test_played_back.py`), and at tt a played-back acquisition at 5 ns steps read |Z| at
-1 MHz within 0.0004% and 0.003 deg of the co-simulated run. The mismatch samples keep the standard
-two passes and skip the untrimmed read, which no row asks of them.
+the two-band acquisition, Zf's calibration and the untrimmed read. The `linearity` bench
+co-simulates it too, because its figure is a difference of a few tenths of a percent that a
+played-back run at 20 ns steps moved by up to 0.08% and 0.15 deg. The mismatch samples, the dense
+plasmas beside each corner run and the transistor side of the `model` bench play the controller's
+designed sequence back on the kit buffers' inputs instead, because the clock's edges set ngspice's
+time step and make a co-simulated acquisition take about eight times as long as a played-back one
+at 20 ns steps. The played-back sequence equals the RTL's within 1 ns at every edge
+(`tests/test_played_back.py`), and at tt a played-back acquisition at the co-simulated run's 5 ns
+steps, which the `model` bench keeps, read |Z| at 1 MHz within 0.0004% and 0.003 deg of the
+co-simulated run. The mismatch samples keep the standard two passes and skip the untrimmed read,
+which no row asks of them.
 
 The trim reads and the acquisition are separate ngspice runs of the same header and netlist,
 which differ only in ideal sources and the co-simulated controller, so they draw the same
