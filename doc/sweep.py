@@ -164,8 +164,10 @@ def read_spot(path=SPOT_RECORD):
         record = json.loads(path.read_text())
         antenna = measure.Antenna(**record["antenna"])
         figures = record["figures"]
+        folder = pathlib.Path(record["folder"])
         spot = {"z_kohm": float(figures["z_1mhz_kohm"]), "error_pct": float(figures["z_error_pct"]),
-                "folder": record["folder"], "written": utc(path.stat().st_mtime)}
+                "folder": str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder),
+                "written": utc(path.stat().st_mtime)}
     except (ValueError, KeyError, TypeError) as error:
         raise SweepError(f"{path.relative_to(ROOT)}: {type(error).__name__}: {error}") from None
     if antenna != SPOT_ANTENNA:

@@ -89,7 +89,7 @@ was the following, with the corner and folder of each row.
 
 ::
 
-   signoff sim signoff/saimp.toml channel --corner CORNER --samples 0 --out /work/runs/trim/FOLDER
+   signoff sim signoff/saimp.toml channel --corner CORNER --samples 0 --out FOLDER
 
 Before the change the folders were before_tt, before_ss_cold and before_ff_hot (project commit
 00b6ad7), and after it after_tt, after_ss_cold and after_ff_hot. The wall times of the trim and of

@@ -28,7 +28,7 @@ error at 1 MHz must stay within 3% over 1.62 to 1.98 V and -40 to 125 C.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/saimp.toml` at the three corners of
-the specification: the clean-clone CI run of commit @@COMMIT@@. saimp_driver and saimp_bias are
+the specification: the clean-clone CI run of commit 46d03ea. saimp_driver and saimp_bias are
 simulated from their extracted layouts (capacitance only), and every other block from its
 schematic with estimated wire loads, so each row's source is "extracted core, schematic rest". The
 channel figures come from the whole channel in ngspice with every analog block as transistors and
@@ -49,7 +49,7 @@ routed netlist and the flow.
 | Largest excursion in the wide passes: the antenna, 2 MHz and 10 MHz plasmas at the host's V0 | 121, 145, 212 mV | 124, 146, 192 mV | 121, 144, 227 mV | at most 300 mV (project) |
 | Worst \|Z\| error over the band with 2 MHz and 10 MHz plasmas (collision 0.17) | 2.13%, -1.71% | 5.80%, 3.12% | -1.51%, -2.09% | 3% (project, missed at ss_cold) |
 | Worst \|Z\| error over the band with the die temperature given 5 C low and high | -0.65%, -0.65% | -2.73%, -2.73% | -0.35%, 0.32% | reported |
-| \|Z\| at 1 MHz, V0 of 50 mV against 10 mV (code 16, no trim) | @@AG_TT@@ | @@AG_SS@@ | @@AG_FF@@ | 0.2% (project) |
+| \|Z\| at 1 MHz, V0 of 50 mV against 10 mV (code 16, no trim) | -0.11% | -0.40% | +0.13% | 0.2% (project) |
 | \|Z\| error at 1 MHz before trim (reset code, no open subtraction) | -30.7% | -21.9% | -38.2% | reported |
 | Driver open-loop UGF, loaded, lowest case | 100.1 MHz | 68.9 MHz | 137.6 MHz | at least 50 MHz |
 | Driver loop phase margin, lowest case | 73.1 deg | 73.5 deg | 69.5 deg | at least 50 deg |
@@ -61,7 +61,7 @@ routed netlist and the flow.
 | Input-referred noise at 1 MHz (estimate from .noise) | 53 nV/rtHz | 50 nV/rtHz | 60 nV/rtHz | 20 nV/rtHz (stretch, missed) |
 | Stored trim code | 15 | 4 | 28 | 3 to 28 |
 | Drawn area, driver and bias | 6287 um2, 1184 um2 | | | reported |
-| Model \|Z\| at 1 MHz against the transistors (code 16, each with its own open read) | 0.25% | 0.74% | -0.18% | 1% (goal 0.3%) |
+| Model \|Z\| at 1 MHz against the transistors (code 16, each with its own open read) | 0.26% | 0.71% | -0.12% | 1% (goal 0.3%) |
 | Model tone read with the antenna against the transistors' AC, no open subtraction | -0.006% | -0.022% | -0.002% | 0.3% (project) |
 | Model open admittance against the transistors' | -0.002% | -0.26% | 0.009% | 1% (project) |
 | Model's trim span, half of codes 0 to 31 against their middle | 16.3% | 16.6% | 16.0% | 15% to 17% (project) |
@@ -79,7 +79,12 @@ temperature given exactly, so |Z| holds within 3% and its phase within 3 deg ove
 run of commit 00b6ad7) read 1.57%, -11.8% and 4.42% and -6.2, -8.7 and -4.9 deg at 20 MHz. At the
 crossings one case misses the phase (doc/crossings.rst), and with the denser plasmas the worst bin
 at the antenna's resonance misses at ss_cold; `signoff/pending` gives each with its cause.
-`make sim CORNER=tt C0=3.3p PLASMA_HZ=0`, a bare 3.3 pF capacitor, read @@BARE@@.
+`make sim CORNER=tt C0=3.3p PLASMA_HZ=0`, a bare 3.3 pF capacitor, read |Z| at 1 MHz within
+-0.03% and every bin from 0.1 to 20 MHz within +1.02% (at 0.1 MHz) and 0.83 deg. `make sim
+CORNER=tt C0=6p PLASMA_HZ=1.5e6 COLLISION=0.05`, an antenna with a sharp resonance (Q of 20), read
++0.35% at 1 MHz but -3.10% and -3.46 deg at worst, at its 1.5 MHz resonance, so make sim exits with
+those two rows missed; it stands in the pending list. Both runs are of commit 46d03ea at tt, kept
+under build/sim/ by make sim.
 
 The drawn core passes `signoff run signoff/saimp_core.toml`, which ends SIGNOFF PASS: zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, capacitance
@@ -107,21 +112,54 @@ of pad and inputs at ANT pull the channel's curve below the model above the reso
 The run ends `SIGNOFF PASS`, and so does `signoff run signoff/saimp_core.toml`. The model figures
 compare the model with the transistors at each corner, and the controller's come from its one run
 in Verilator, Icarus and OpenROAD, apart from the analog corners. Four planted faults are each
-caught: @@FAULTS@@. The stretch and project rows that are missed, and why, stand in
+caught: the subtractor OTA without its output capacitor (subtractor phase margin 45.8 deg at ff_hot), the trim's bit 4 with 8 units (the model's trim span 12.5% at ff_hot), the sequencer started by START's level (7,462 failed checks) and the driver's pair drawn without its deep n-well (LVS). The stretch and project rows that are missed, and why, stand in
 `signoff/pending`.
 
 ### CI's time
 
-`bash .ci/run` on a clean clone of commit @@COMMIT@@, with an empty HOME and PATH starting at
-/usr/bin, was green. `make test` took @@WALL@@ s of wall time on 8 cores and @@CPU@@ core-minutes of CPU
+`bash .ci/run` on a clean clone of commit 46d03ea, with an empty HOME and PATH starting at
+/usr/bin, was green. `make test` took 922 s of wall time on 8 cores and 90.2 core-minutes of CPU
 time (user and system, from bash's `times` around it), against 1,699 s and 186 core-minutes in the
 clean-clone CI run of commit 00b6ad7, before the trim's reads were cut. The table gives each
-bench's share, written by `python3 doc/ci_time.py build/signoff --total @@CPU@@` from that run's
+bench's share, written by `python3 doc/ci_time.py build/signoff --total 90.2` from that run's
 folders. The `channel` and `model` benches record their own CPU time with their simulators'; every
 other run is one thread and its wall time stands for its CPU time, which slightly overstates it
-while eight benches share the machine.
+while eight benches share the machine. Of the channel's 59.6 core-minutes, the three corner runs
+with the two-band acquisitions, the calibration and the dense plasmas take 37.7, and the 20
+mismatch samples 21.9.
 
-@@TABLE@@
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| saimp: channel | 23 | 59.6 |
+| saimp: linearity | 3 | 16.9 |
+| saimp: model | 3 | 4.6 |
+| saimp: startup | 9 | 2.2 |
+| saimp: faults | 3 | 0.8 |
+| saimp: powerup | 3 | 0.8 |
+| saimp: logic_bench | 1 | 0.7 |
+| saimp: fault logic_level_start | 1 | 0.5 |
+| saimp: driver_loop | 3 | 0.3 |
+| saimp: switches | 13 | 0.3 |
+| saimp: offset | 13 | 0.3 |
+| saimp: model_fit | 3 | 0.2 |
+| saimp: fault trim_bit4_half | 3 | 0.2 |
+| saimp: subtractor_loop | 3 | 0.2 |
+| saimp: fault subtractor_no_output_cap | 3 | 0.2 |
+| saimp: power | 3 | 0.2 |
+| saimp: logic_flow | 1 | 0.1 |
+| saimp_core: drc | 1 | 0.1 |
+| saimp: noise | 3 | 0.1 |
+| saimp_core: driver_alone | 3 | 0.1 |
+| saimp_core: cells | 2 | 0.1 |
+| saimp_core: faults | 1 | 0.1 |
+| saimp_core: faults/layout_no_deep_nwell/run/cells | 2 | 0.0 |
+| saimp: faults/subtractor_no_output_cap/run/cells | 2 | 0.0 |
+| saimp: faults/trim_bit4_half/run/cells | 2 | 0.0 |
+| saimp: cells | 2 | 0.0 |
+| saimp_core: bias_alone | 3 | 0.0 |
+| saimp: logic_reset | 1 | 0.0 |
+| the rest: flow, layout, unit tests, DRC, LVS and extraction, signoff itself | | 1.4 |
+| make test | | 90.2 |
 
 ## Running it
 
@@ -338,6 +376,7 @@ tt. Drawing the whole macro is later work.
 - `doc/failures.rst`: design failures met while the blocks were built, with cause and fix.
 - `doc/datasheet.rst`: the macro's datasheet, written by `make datasheet`.
 - `doc/sweep.rst`: the model's sweeps over the band, temperature, supply and antenna.
+- `doc/trim_reads.rst`: the trim's tone reads, and the runs that show how far they were shortened.
 - `doc/corners.rst`, `doc/mismatch.rst`, `doc/crossings.rst`: the records of `make corners`, `make mc`
   and `make crossings`.
 - `signoff/pending`: every row and part that is not met or not built yet.
