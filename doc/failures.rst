@@ -350,7 +350,7 @@ Band phase at 20 MHz with ss, res and cap low, at -40 C (open, two attempts)
    lvt devices with 0.81 V of gate drive at 1.62 V, whose on-resistance rises from 27 C to -40 C,
    and the calibration sees Zf's delay at 27 C only: calibrating a copy of the ss_cold run at
    -40 C moved its 20 MHz phase from -2.04 to -0.76 deg. The first attempt is the calibration
-   itself. The second, on a copy of the project (``try-wide``), doubled every trim switch: the
+   itself. The second, on a copy of the project, doubled every trim switch (width and fingers): the
    crossing then read -3.14 deg and -3.08%, the stored code at ff_hot rose to 29, outside 3 to 28,
    and |Z| at 1 MHz read +1.01% there and +1.31% at the crossing, so it was not adopted. A delay
    that follows the die temperature, or switches whose on-resistance does not depend on it, is
