@@ -17,7 +17,7 @@ from saimp.acquisition import (  # noqa: F401
     BOARD_CAP, CALIBRATION_TONES, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0,
     RECORD_CYCLES, REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_MAX_STEP, SINE_PERIODS, SINE_ZERO_RELEASE,
     START_AT, SYNC_CYCLES, TONE_AMPLITUDE, TONE_SETTLE, TONE_WINDOW, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU,
-    WIDE_V0, ZERO_CYCLES, fire_times, sine_settle, wide_v0)
+    WIDE_V0, ZERO_CYCLES, fire_times, reference_admittance, sine_settle, wide_v0)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -157,11 +157,6 @@ def common(conditions, vdd, temp, load, antenna):
     return lines
 
 
-def reference_admittance(freq):
-    w = 2 * math.pi * freq
-    return 1.0 / (1.0 / (1j * w * BOARD_CAP) + 1.0 / (1j * w * REFERENCE_CAP))
-
-
 def load_admittance(load, freq, antenna):
     if load == "open":
         return 0j
@@ -255,7 +250,7 @@ def tone_ratios(conditions, load, code, antenna, freqs=CALIBRATION_TONES, vdd=1.
 
 def trim_channel(conditions, antenna, report=print):
     """Production trim at 27 C and 1.8 V."""
-    y_ref = reference_admittance(1e6)
+    y_ref = complex(reference_admittance(1e6))
     done = {}
 
     # reuse a read of the same load and code, because the simulation would repeat exactly
@@ -269,25 +264,12 @@ def trim_channel(conditions, antenna, report=print):
     return trim.search(read, y_ref)
 
 
-def calibrate_feedback(conditions, code, antenna, one_mhz=None, vdd=1.8, temp=27.0, tag="", report=print):
-    """Zf, its delay and the open pads at CODE, from 1 MHz reads and the extra tones.
-
-    ONE_MHZ maps "open" and "ref" to the trim's 1 MHz admittance reads at CODE; without it they are read here.
-    """
-    if one_mhz is None:
-        one_mhz = {load: sine_read(conditions, load, code, antenna, vdd=vdd, temp=temp, tag=tag) for load in ("open", "ref")}
-    if set(one_mhz) != {"open", "ref"}:
-        raise ChannelError(f"1 MHz reads at code {code} are {sorted(one_mhz)}, not open and ref")
+def calibrate_feedback(conditions, code, antenna, one_mhz, vdd=1.8, temp=27.0, tag="", report=print):
+    """Zf, its delay and the open pads at CODE, from the trim's 1 MHz reads there and the extra tones."""
     extra = {load: tone_ratios(conditions, load, code, antenna, vdd=vdd, temp=temp, tag=tag, report=report)
              for load in ("open", "ref")}
-
-    # a 1 MHz read returns Yf,nom A/B
-    freqs = [1e6, *CALIBRATION_TONES]
-    ratios = {load: [1.0 / (measure.zf_nominal(1e6) * one_mhz[load]), *(extra[load][f] for f in CALIBRATION_TONES)]
-              for load in ("open", "ref")}
     try:
-        calibration = zf.calibrate(freqs, ratios["ref"], ratios["open"], reference_admittance(np.array(freqs)),
-                                   trim_temp=temp)
+        calibration = zf.calibrate_from_reads(one_mhz, extra, reference_admittance, trim_temp=temp)
     except zf.ZfError as error:
         raise ChannelError(f"feedback calibration: {error}") from None
     report(f"Zf at code {code}: Rf {1e-3 / calibration.conductance:.3f} kOhm, Cf "
@@ -297,15 +279,10 @@ def calibrate_feedback(conditions, code, antenna, one_mhz=None, vdd=1.8, temp=27
     return calibration
 
 
-def kept_reads(result):
-    """The trim's 1 MHz reads at its kept code, by load."""
-    return {load: value for load, code, value in result.reads if code == result.code}
-
-
 def trim_and_calibrate(conditions, antenna, report=print):
     """The production trim, then the feedback calibration at its kept code."""
     result = trim_channel(conditions, antenna, report=report)
-    return result, calibrate_feedback(conditions, result.code, antenna, kept_reads(result), report=report)
+    return result, calibrate_feedback(conditions, result.code, antenna, result.kept_reads(), report=report)
 
 
 def pulse(t, centre, v0=PULSE_V0, tau=PULSE_TAU):

@@ -326,6 +326,19 @@ Acquisition time set by the clock's edges
    against -0.40% and 0.56 deg co-simulated, because its figure is a small difference of two reads,
    so it stays co-simulated.
 
+The 1 MHz bin taken from the wide band
+   The FFT's 1 MHz bin comes out at 999999.9999999999 Hz, so the crossover's ``freq < 1 MHz`` sent
+   it to the wide band, whose pulse carries less there. The model found it: with a collision rate
+   of 0.02 the wide band read +3.29% at 1 MHz where the narrow band read -0.37%. The crossover now
+   keeps half a bin of margin, and the divide's test checks that the 1 MHz bin comes from the
+   narrow band.
+
+Model: ZERO never driven
+   The model's testbench declared ZERO but never drove it, so the model's subtractor was never
+   reset, since the model was first written. It now follows the controller, or the held release of
+   a tone read. The two-pass figures did not move (the model at tt read -0.18% and -28.03% at a
+   collision rate of 0.02 before and after).
+
 Band at 20 MHz at ss_cold (margin 0.27%)
    After the calibration the worst bin at ss_cold is -2.73% at 20 MHz. The tone reads see Zf at
    27 C, while the trim switches' on-resistance moves its delay from -0.16 to -0.27 ns at -40 C,

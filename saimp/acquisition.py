@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 # controller clock and strobes
 CLOCK_PERIOD = 50e-9
 CLOCK_DELAY = 25e-9
@@ -47,6 +49,12 @@ TONE_WINDOW = 5e-6
 # board
 BOARD_CAP = 100e-9
 REFERENCE_CAP = 10e-12
+
+
+def reference_admittance(freq):
+    """The 10 pF board reference behind the 100 nF board capacitor."""
+    w = 2 * math.pi * np.asarray(freq, dtype=float)
+    return 1.0 / (1.0 / (1j * w * BOARD_CAP) + 1.0 / (1j * w * REFERENCE_CAP))
 
 
 def sine_settle(load):

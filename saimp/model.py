@@ -12,7 +12,7 @@ from saimp.acquisition import (  # noqa: F401
     BOARD_CAP, CALIBRATION_TONES, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0,
     RECORD_CYCLES, REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_ZERO_RELEASE, START_AT,
     SYNC_CYCLES, TONE_AMPLITUDE, TONE_SETTLE, TONE_WINDOW, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, fire_times,
-    sine_settle, wide_v0)
+    reference_admittance, sine_settle, wide_v0)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/saimp_model_tb.sv", ROOT / "model/saimp_afe_model.sv", ROOT / "rtl/saimp_ctrl.sv"]
@@ -157,11 +157,6 @@ def tone_ratios(binary, params_path, load, code, antenna, folder, freqs=CALIBRAT
     return {freq: spectra[1][freq] / spectra[0][freq] for freq in freqs}
 
 
-def reference_admittance(freq=1e6):
-    w = 2 * np.pi * np.asarray(freq, dtype=float)
-    return 1.0 / (1.0 / (1j * w * BOARD_CAP) + 1.0 / (1j * w * REFERENCE_CAP))
-
-
 def trim(binary, params_path, antenna, folder):
     """Production trim in the model, by the same search as the chip's."""
     done = {}
@@ -171,7 +166,7 @@ def trim(binary, params_path, antenna, folder):
             done[load, code] = sine_read(binary, params_path, load, code, antenna, folder)
         return done[load, code]
 
-    return trim_search.search(read, complex(reference_admittance()))
+    return trim_search.search(read, complex(reference_admittance(1e6)))
 
 
 def temperature(params_path):
@@ -187,18 +182,10 @@ def calibrate(binary, params_path, result, antenna, folder):
 
     The trim's own 1 MHz reads at that code are reused, and the extra tones are read beside them.
     """
-    one_mhz = {load: value for load, code, value in result.reads if code == result.code}
-    if set(one_mhz) != {"open", "ref"}:
-        raise ModelError(f"the trim read {sorted(one_mhz)} at its kept code {result.code}, not open and ref")
     extra = {load: tone_ratios(binary, params_path, load, result.code, antenna, folder) for load in ("open", "ref")}
-
-    # a 1 MHz read returns Yf,nom A/B
-    freqs = [1e6, *CALIBRATION_TONES]
-    ratios = {load: [1.0 / (measure.zf_nominal(1e6) * one_mhz[load]), *(extra[load][f] for f in CALIBRATION_TONES)]
-              for load in ("open", "ref")}
     try:
-        return zf.calibrate(freqs, ratios["ref"], ratios["open"], reference_admittance(np.array(freqs)),
-                            trim_temp=temperature(params_path))
+        return zf.calibrate_from_reads(result.kept_reads(), extra, reference_admittance,
+                                       trim_temp=temperature(params_path))
     except zf.ZfError as error:
         raise ModelError(f"feedback calibration: {error}") from None
 

@@ -25,6 +25,10 @@ class TrimResult:
     y_open: complex
     reads: list
 
+    def kept_reads(self):
+        """The 1 MHz reads at the kept code, by load."""
+        return {load: value for load, code, value in self.reads if code == self.code}
+
 
 def gain(y_ref_read, y_open_read, y_ref):
     """Read gain k at one code: a load Y reads as k (Y + Yopen)."""

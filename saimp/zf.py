@@ -179,6 +179,23 @@ def calibrate(freq, ratio_ref, ratio_open, y_ref, trim_temp=TRIM_TEMP):
                        open_capacitance=open_c, skew=float(square / c), misfit=misfit, trim_temp=trim_temp)
 
 
+def calibrate_from_reads(one_mhz, tone_ratios, y_ref, trim_temp=TRIM_TEMP):
+    """Calibration from the trim's 1 MHz admittance reads and the extra tones' ratios B/A at the kept code.
+
+    ONE_MHZ and TONE_RATIOS map "open" and "ref" to the 1 MHz read (Yf,nom A/B) and to {tone: B/A};
+    Y_REF gives the reference's admittance at a frequency.
+    """
+    if set(one_mhz) != {"open", "ref"} or set(tone_ratios) != {"open", "ref"}:
+        raise ZfError(f"reads of {sorted(one_mhz)} and tones of {sorted(tone_ratios)}, not open and ref")
+    extra = sorted(tone_ratios["ref"])
+    if sorted(tone_ratios["open"]) != extra:
+        raise ZfError(f"open tones {sorted(tone_ratios['open'])} differ from reference tones {extra}")
+    freqs = np.array([1e6, *extra])
+    ratios = {load: [1.0 / (zf_nominal(1e6) * one_mhz[load]), *(tone_ratios[load][f] for f in extra)]
+              for load in ("open", "ref")}
+    return calibrate(freqs, ratios["ref"], ratios["open"], y_ref(freqs), trim_temp=trim_temp)
+
+
 def tones(time, volts, freqs, start, stop):
     """Complex amplitude of each tone in [start, stop), fitted together with a line."""
     time = np.asarray(time, dtype=float)

@@ -125,3 +125,28 @@ def test_tones_are_separated_with_a_line():
     assert found[10e6] == pytest.approx(-0.01j, abs=1e-9)
     with pytest.raises(zf.ZfError, match="not a whole number"):
         zf.tones(time, volts, [0.25e6], 5e-6, 15e-6)
+
+
+def reads(freq=TONES):
+    """The trim's 1 MHz reads (Yf,nom A/B) and the extra tones' B/A, from a channel with a known Zf."""
+    ratio_ref, ratio_open = ratios(freq=freq)
+    one_mhz = {"ref": 1 / (measure.zf_nominal(1e6) * ratio_ref[1]), "open": 1 / (measure.zf_nominal(1e6) * ratio_open[1])}
+    extra = {"ref": {freq[0]: ratio_ref[0], freq[2]: ratio_ref[2]},
+             "open": {freq[0]: ratio_open[0], freq[2]: ratio_open[2]}}
+    return one_mhz, extra
+
+
+def test_reads_at_the_kept_code_give_the_known_feedback():
+    one_mhz, extra = reads()
+    result = zf.calibrate_from_reads(one_mhz, extra, reference)
+    assert result.conductance == pytest.approx(G, rel=1e-9)
+    assert result.delay == pytest.approx(D, rel=1e-7)
+
+
+def test_reads_of_unlike_loads_or_tones_fail():
+    one_mhz, extra = reads()
+    with pytest.raises(zf.ZfError, match="not open and ref"):
+        zf.calibrate_from_reads({"ref": one_mhz["ref"]}, extra, reference)
+    extra["open"] = {TONES[0]: extra["open"][TONES[0]]}
+    with pytest.raises(zf.ZfError, match="differ"):
+        zf.calibrate_from_reads(one_mhz, extra, reference)
