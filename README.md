@@ -120,9 +120,12 @@ caught: the subtractor OTA without its output capacitor (subtractor phase margin
 `bash .ci/run` on a clean clone of commit 46d03ea, with an empty HOME and PATH starting at
 /usr/bin, was green. `make test` took 922 s of wall time on 8 cores and 90.2 core-minutes of CPU
 time (user and system, from bash's `times` around it), against 1,699 s and 186 core-minutes in the
-clean-clone CI run of commit 00b6ad7, before the trim's reads were cut. The clean-clone run of
-commit 36afb57, which changes only documents and the sweep's make rule, was green too, with the
-same figures, 892 s and 81.6 core-minutes; the CPU time moves with how busy the machine is. The table gives each
+clean-clone CI run of commit 00b6ad7, before the trim's reads were cut. The clean-clone runs of
+commit 36afb57 (documents and the sweep's make rule changed) and of commit b9c9644 (the
+calibration's assembly moved into `saimp/zf.py`) were green too, with the same figures, in 892 s
+and 81.6 core-minutes and in 1,069 s and 98.9 core-minutes. The CPU time moves with how busy the
+machine is, and the last run came within 1.1 core-minutes of the 100 that CI allows on 2 cores;
+the co-simulated `linearity` bench (16.9 here, 22.4 in that run) is the first place to cut. The table gives each
 bench's share, written by `python3 doc/ci_time.py build/signoff --total 90.2` from that run's
 folders. The `channel` and `model` benches record their own CPU time with their simulators'; every
 other run is one thread and its wall time stands for its CPU time, which slightly overstates it
