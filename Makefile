@@ -80,6 +80,20 @@ cases:
 clean:
 	rm -rf build spec
 
+# Family of antennas at one corner, outside CI
+# The family's run prints no row of the specification, so signoff sim's verdict is not its result:
+# doc/antennas.py fails when the family's record is missing or an antenna failed.
+ANTENNA_JOBS ?= 4
+FAMILY := $(CURDIR)/tests/cases/antennas.csv
+
+.PHONY: antennas
+
+antennas: build/.packages layout
+	rm -rf build/antennas/$(CORNER) && mkdir -p build/antennas/$(CORNER)
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches saimp rtl signoff tests/cases || echo ' with uncommitted changes')" > build/antennas/$(CORNER)/state.txt
+	SAIMP_FAMILY=$(FAMILY) SAIMP_JOBS=$(ANTENNA_JOBS) $(SIGNOFF) sim signoff/saimp.toml channel --corner $(CORNER) --samples 0 --out build/antennas/$(CORNER)/run > build/antennas/$(CORNER)/sim.log 2>&1 || true
+	$(PYTHON) doc/antennas.py build/antennas doc/antennas.rst
+
 # Corners table, mismatch and crossings runs, outside CI
 .PHONY: corners mc crossings
 

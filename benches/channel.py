@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import channel_decks as channel  # noqa: E402
-from saimp import measure, zf  # noqa: E402
+from saimp import acquisition, family, measure, plasma, zf  # noqa: E402
 
 BAND_MHZ = [0.1, 0.2, 0.5, 0.6, 2, 5, 15, 20]
 BAND_LOW = 0.1e6
@@ -22,10 +22,12 @@ BAND_HIGH = 20e6
 SMALL_V0 = 10e-3
 LINEARITY_CODE = 16
 
-# denser plasmas read beside the antenna in the two-band acquisition
+# denser plasmas read beside the antenna in the two-band acquisition, the last a sharp one of the family
 DENSE_PLASMAS = [(2e6, "2mhz"), (10e6, "10mhz")]
 DENSE_COLLISION = 0.17
+SHARP_PLASMA = "dense_3mhz_q50"
 DIE_TEMPERATURE_ERROR = 5.0
+FAMILY_FILE = pathlib.Path(__file__).resolve().parents[1] / "tests/cases/antennas.csv"
 
 FIGURES = {}
 
@@ -111,8 +113,8 @@ def linearity(conditions, antenna):
     for v0 in (channel.PULSE_V0, SMALL_V0):
         say(f"acquisition with V0 = {v0 * 1e3:.0f} mV at code {LINEARITY_CODE}")
         tag = f"acq_{v0 * 1e3:.0f}mv"
-        columns = channel.acquisition(conditions, LINEARITY_CODE, antenna, tag=tag, v0=v0)
-        check_fire(columns, conditions)
+        columns = channel.acquisition(conditions, LINEARITY_CODE, antenna, tag=tag, v0=v0, played_back=True,
+                                      max_step=channel.ACQUISITION_MAX_STEP)
         out = (columns["time"], columns["out"])
         fire_a, fire_b = channel.fire_times()
         freq, z = measure.divide(out, out, fire_a, fire_b)
@@ -123,15 +125,15 @@ def linearity(conditions, antenna):
     figure("amplitude_phase_diff_deg", phase_deg(large / small))
 
 
-def check_fire(columns, conditions, passes=2):
-    """FIRE rose once a pass at the designed times, with WIDE low in the narrow passes and high in the wide ones.
+def check_fire(columns, conditions, wide=False):
+    """FIRE rose once a pass at the designed times, with WIDE high in a wide acquisition and low otherwise.
 
     Returns the largest error of FIRE's edge.
     """
     fires = channel.crossings(columns["time"], columns["fire"], conditions.vdd / 2)
-    designed = channel.fire_times(passes)
-    if len(fires) != passes:
-        raise channel.ChannelError(f"FIRE rose {len(fires)} times, expected {passes}")
+    designed = channel.fire_times()
+    if len(fires) != len(designed):
+        raise channel.ChannelError(f"FIRE rose {len(fires)} times, expected {len(designed)}")
     fire_error = max(abs(seen - want) for seen, want in zip(fires, designed))
     say("FIRE at " + ", ".join(f"{seen * 1e6:.4f}" for seen in fires) + " us, designed "
         + ", ".join(f"{want * 1e6:.4f}" for want in designed) + " us")
@@ -139,11 +141,38 @@ def check_fire(columns, conditions, passes=2):
         raise channel.ChannelError(f"FIRE is {fire_error * 1e9:.2f} ns from its designed time")
     for index, seen in enumerate(fires):
         level = columns["wide"][np.argmin(np.abs(columns["time"] - seen))]
-        want_wide = index >= 2
-        if (level > conditions.vdd / 2) != want_wide:
+        if (level > conditions.vdd / 2) != wide:
             raise channel.ChannelError(f"WIDE is {level:.3f} V at FIRE {index + 1}, expected "
-                                       f"{'high' if want_wide else 'low'}")
+                                       f"{'high' if wide else 'low'}")
     return fire_error
+
+
+@dataclasses.dataclass
+class TwoBandRun:
+    """A narrow acquisition, the host's wide V0 from its records, and the wide acquisition at that V0."""
+
+    antenna: measure.Antenna
+    narrow: dict
+    wide: dict
+    wide_v0: float
+    per_volt: dict
+
+    def records(self):
+        narrow = (self.narrow["time"], self.narrow["out"])
+        wide = (self.wide["time"], self.wide["out"])
+        return [narrow, narrow, wide, wide], [*channel.fire_times(), *channel.fire_times()]
+
+
+def two_band_acquisition(conditions, code, antenna, tag="acq", played_back=False, label=""):
+    """The two-band acquisition as a host runs it: two STARTs, the wide V0 set between them."""
+    narrow = channel.acquisition(conditions, code, antenna, tag=f"{tag}_narrow", played_back=played_back)
+    fires = channel.fire_times()
+    out = (narrow["time"], narrow["out"])
+    v0, per_volt = acquisition.wide_v0_from_narrow(out, out, *fires)
+    say(f"wide V0{label} {v0 * 1e3:.2f} mV from the narrow records (predicted VOUT {per_volt['vout'] * v0 * 1e3:.0f} mV "
+        f"from bias)")
+    wide = channel.acquisition(conditions, code, antenna, tag=f"{tag}_wide", v0=v0, wide=True, played_back=played_back)
+    return TwoBandRun(antenna, narrow, wide, v0, per_volt)
 
 
 def excursion(columns, fires):
@@ -166,13 +195,12 @@ def draws_mismatch(header):
     return found[0] == "1"
 
 
-def standard_rows(result, columns, conditions, antenna, passes, played_back=False):
+def standard_rows(result, columns, conditions, antenna, played_back=False):
     """The rows of the standard two-pass acquisition, from the narrow passes A and B."""
     time = columns["time"]
-    designed = channel.fire_times(passes)
-    fire_a, fire_b = designed[:2]
+    fire_a, fire_b = channel.fire_times()
     if not played_back:
-        figure("fire_error_ns", check_fire(columns, conditions, passes) * 1e9)
+        figure("fire_error_ns", check_fire(columns, conditions) * 1e9)
 
     # impedance at 1 MHz and 10 MHz from the two passes
     out = (time, columns["out"])
@@ -212,10 +240,9 @@ def standard_rows(result, columns, conditions, antenna, passes, played_back=Fals
     figure("excursion_mv", excursion(columns, (fire_a, fire_b)) * 1e3)
 
 
-def band_errors(calibration, columns, antenna, die_temp):
+def band_errors(calibration, run, antenna, die_temp):
     """|Z| and phase errors over the band from the two-band divide, Zf taken at the die temperature."""
-    out = (columns["time"], columns["out"])
-    two_band = measure.divide_two_band([out] * 4, channel.fire_times(4))
+    two_band = measure.divide_two_band(*run.records())
     keep = (two_band.freq >= BAND_LOW - 1.0) & (two_band.freq <= BAND_HIGH + 1.0)
     freq = two_band.freq[keep]
     z_ant = band_impedance(calibration, freq, two_band.z[keep], die_temp)
@@ -225,9 +252,9 @@ def band_errors(calibration, columns, antenna, die_temp):
     return freq, errors, phases, two_band
 
 
-def band_rows(calibration, columns, conditions, antenna, suffix=""):
+def band_rows(calibration, run, conditions, antenna, suffix=""):
     """The band rows of one antenna: spot errors, the worst over every bin, phase and the wide excursion."""
-    freq, errors, phases, two_band = band_errors(calibration, columns, antenna, conditions.temp)
+    freq, errors, phases, two_band = band_errors(calibration, run, antenna, conditions.temp)
     if two_band.clipped:
         say(f"wide records {', '.join(two_band.clipped_records)} left the subtractor's linear range; "
             "every bin comes from the narrow band")
@@ -244,37 +271,153 @@ def band_rows(calibration, columns, conditions, antenna, suffix=""):
         f"{freq[worst] / 1e6:g} MHz, worst phase error {phases[worst_phase]:+.3f} deg at {freq[worst_phase] / 1e6:g} MHz")
     figure(f"z_error_band_worst{suffix}_pct", errors[worst])
     figure(f"phase_error_band_worst{suffix}_deg", phases[worst_phase])
-    figure(f"wide_excursion{suffix}_mv", excursion(columns, channel.fire_times(4)[2:]) * 1e3)
+    figure(f"wide_excursion{suffix}_mv", excursion(run.wide, channel.fire_times()) * 1e3)
+    figure(f"wide_v0{suffix}_mv", run.wide_v0 * 1e3)
 
     # a die temperature given 5 C off
     if not suffix:
         for sign, name in ((-1, "m5"), (1, "p5")):
-            _, off_errors, _, _ = band_errors(calibration, columns, antenna,
-                                              conditions.temp + sign * DIE_TEMPERATURE_ERROR)
+            _, off_errors, _, _ = band_errors(calibration, run, antenna, conditions.temp + sign * DIE_TEMPERATURE_ERROR)
             figure(f"z_error_band_worst_tdie_{name}_pct", off_errors[int(np.argmax(np.abs(off_errors)))])
+    return two_band
+
+
+def fit_antenna(calibration, run, conditions, two_band):
+    """The plasma fitted to the two-band records as windowed."""
+    records, fires = run.records()
+    try:
+        return plasma.fit(records, fires, calibration, conditions.temp, use_wide=not two_band.clipped)
+    except (plasma.PlasmaFitError, measure.RecordError, zf.ZfError) as error:
+        raise channel.ChannelError(f"plasma fit: {error}") from None
+
+
+def fit_rows(calibration, run, conditions, antenna, two_band, suffix):
+    """Plasma frequency and collision rate fitted to the records, against the antenna's."""
+    fitted = fit_antenna(calibration, run, conditions, two_band)
+    wp = 2 * np.pi * antenna.plasma_hz
+    say(f"fitted{plasma_label(antenna)}: C0 {fitted.c0 * 1e12:.4f} pF, plasma {fitted.plasma_hz / 1e6:.5f} MHz, "
+        f"collision ratio {fitted.collision_ratio:.5f}, errors {100 * fitted.plasma_hz_error:.3f}% and "
+        f"{100 * fitted.collision_ratio_error:.3f}% (one sigma)")
+    figure(f"plasma_fit{suffix}_pct", 100.0 * (fitted.plasma_hz / antenna.plasma_hz - 1.0))
+    figure(f"collision_fit{suffix}_pct", 100.0 * (fitted.collision_rate / (antenna.collision_ratio * wp) - 1.0))
+    figure(f"c0_fit{suffix}_pct", 100.0 * (fitted.c0 / antenna.c0 - 1.0))
+    return fitted
 
 
 def plasma_label(antenna):
-    return f" with a {antenna.plasma_hz / 1e6:g} MHz plasma"
+    return f" with a {antenna.plasma_hz / 1e6:g} MHz plasma" if not antenna.bare else f" with a bare {antenna.c0 * 1e12:g} pF"
 
 
 def band_acquisitions(conditions, code, antenna):
-    """The two-band acquisitions of the antenna and of the dense plasmas, side by side.
+    """The two-band acquisitions of the antenna, the dense plasmas and the family's sharp plasma, side by side.
 
     The controller's RTL acts in the antenna's, and its designed sequence is played back in the others'.
     """
     antennas = {"": antenna}
     for plasma_hz, suffix in DENSE_PLASMAS:
         antennas[suffix] = measure.Antenna(c0=antenna.c0, plasma_hz=plasma_hz, collision_ratio=DENSE_COLLISION)
+    antennas["sharp"] = family.read(FAMILY_FILE)[SHARP_PLASMA]
     channel.controller(conditions.folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(antennas)) as pool:
         futures = {}
         for suffix, load in antennas.items():
-            v0_wide = channel.wide_v0(load.plasma_hz)
-            say(f"two-band acquisition{plasma_label(load) if suffix else ''} at code {code}, wide V0 {v0_wide * 1e3:.2f} mV")
-            futures[suffix] = pool.submit(channel.acquisition, conditions, code, load, tag=f"acq{suffix}",
-                                          passes=4, wide_v0=v0_wide, played_back=bool(suffix))
-        return {suffix: (antennas[suffix], future.result()) for suffix, future in futures.items()}
+            say(f"two-band acquisition{plasma_label(load) if suffix else ''} at code {code}")
+            futures[suffix] = pool.submit(two_band_acquisition, conditions, code, load, tag=f"acq{suffix}",
+                                          played_back=bool(suffix), label=plasma_label(load) if suffix else "")
+        return {suffix: future.result() for suffix, future in futures.items()}
+
+
+def family_entry(calibration, conditions, name, run):
+    """One antenna of the family: its band, flagged bins, fit and wide excursion."""
+    antenna = run.antenna
+    freq, errors, phases, two_band = band_errors(calibration, run, antenna, conditions.temp)
+    fitted = fit_antenna(calibration, run, conditions, two_band)
+    records, fires = run.records()
+    truncated = np.asarray(plasma.truncated_bins(fitted, records, fires, calibration, conditions.temp))
+    keep = (two_band.freq >= BAND_LOW - 1.0) & (two_band.freq <= BAND_HIGH + 1.0)
+    truncated = truncated[keep] if truncated.size == keep.size else truncated
+    if truncated.shape != freq.shape:
+        raise channel.ChannelError(f"{name}: truncation flags cover {truncated.size} bins, the band {freq.size}")
+    clear = ~truncated
+    worst = int(np.argmax(np.abs(errors)))
+    worst_phase = int(np.argmax(np.abs(phases)))
+    entry = {
+        "antenna": dataclasses.asdict(antenna),
+        "q": family.quality(antenna) if np.isfinite(family.quality(antenna)) else None,
+        "band_judged": family.band_judged(antenna),
+        "fit_judged": family.fit_judged(antenna),
+        "wide_v0_mv": run.wide_v0 * 1e3,
+        "wide_excursion_mv": excursion(run.wide, channel.fire_times()) * 1e3,
+        "narrow_excursion_mv": excursion(run.narrow, channel.fire_times()) * 1e3,
+        "wide_clipped": bool(two_band.clipped),
+        "z_error_worst_pct": float(errors[worst]),
+        "z_error_worst_mhz": float(freq[worst] / 1e6),
+        "phase_error_worst_deg": float(phases[worst_phase]),
+        "phase_error_worst_mhz": float(freq[worst_phase] / 1e6),
+        "z_error_1mhz_pct": float(errors[int(np.argmin(np.abs(freq - 1e6)))]),
+        "truncated_bins": int(np.count_nonzero(truncated)),
+        "truncated_mhz": [float(freq[truncated].min() / 1e6), float(freq[truncated].max() / 1e6)] if truncated.any() else [],
+        "z_error_clear_worst_pct": float(errors[clear][np.argmax(np.abs(errors[clear]))]) if clear.any() else None,
+        "phase_error_clear_worst_deg": float(phases[clear][np.argmax(np.abs(phases[clear]))]) if clear.any() else None,
+        "fit": {"c0": fitted.c0, "plasma_hz": fitted.plasma_hz, "collision_ratio": fitted.collision_ratio,
+                "c0_error": fitted.c0_error, "plasma_hz_error": fitted.plasma_hz_error,
+                "collision_ratio_error": fitted.collision_ratio_error,
+                "resonance_in_band": bool(fitted.resonance_in_band), "collision_resolved": bool(fitted.collision_resolved),
+                "misfit": fitted.misfit},
+    }
+    entry["fit"]["c0_pct"] = 100.0 * (fitted.c0 / antenna.c0 - 1.0)
+    if not antenna.bare:
+        wp = 2 * np.pi * antenna.plasma_hz
+        entry["fit"]["plasma_pct"] = 100.0 * (fitted.plasma_hz / antenna.plasma_hz - 1.0)
+        entry["fit"]["collision_pct"] = 100.0 * (fitted.collision_rate / (antenna.collision_ratio * wp) - 1.0)
+    return entry
+
+
+def family_run(conditions, code, calibration, path):
+    """Every antenna of the family from one trim and calibration, each two-band acquisition played back."""
+    antennas = family.read(path)
+    jobs = int(os.environ.get("SAIMP_JOBS", "4"))
+    say(f"family of {len(antennas)} antennas from {path}, {jobs} at a time")
+    entries, failures = {}, {}
+
+    def one(name, load):
+        run = two_band_acquisition(conditions, code, load, tag=f"family_{name}", played_back=True, label=f" ({name})")
+        return family_entry(calibration, conditions, name, run)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(one, name, load) for name, load in antennas.items()}
+        for name, future in futures.items():
+            try:
+                entries[name] = future.result()
+            except (channel.ChannelError, measure.RecordError) as error:
+                failures[name] = str(error)
+                say(f"{name}: FAILED: {error}")
+
+    for name, entry in entries.items():
+        fit = entry["fit"]
+        say(f"{name}: band worst {entry['z_error_worst_pct']:+.2f}% at {entry['z_error_worst_mhz']:g} MHz, "
+            f"{entry['phase_error_worst_deg']:+.2f} deg; {entry['truncated_bins']} bins flagged; fit plasma "
+            f"{fit.get('plasma_pct', float('nan')):+.3f}%, collision {fit.get('collision_pct', float('nan')):+.2f}%; "
+            f"wide V0 {entry['wide_v0_mv']:.2f} mV, excursion {entry['wide_excursion_mv']:.0f} mV")
+
+    # worst of the judged antennas
+    judged_band = [entry for entry in entries.values() if entry["band_judged"]]
+    judged_fit = [entry for entry in entries.values() if entry["fit_judged"]]
+    if judged_band:
+        figure("family_z_error_band_worst_pct", max((e["z_error_worst_pct"] for e in judged_band), key=abs))
+        figure("family_phase_error_band_worst_deg", max((e["phase_error_worst_deg"] for e in judged_band), key=abs))
+    if judged_fit:
+        figure("family_plasma_fit_worst_pct", max((e["fit"]["plasma_pct"] for e in judged_fit), key=abs))
+        figure("family_collision_fit_worst_pct", max((e["fit"]["collision_pct"] for e in judged_fit), key=abs))
+    if entries:
+        figure("family_wide_excursion_worst_mv", max(e["wide_excursion_mv"] for e in entries.values()))
+        figure("family_wide_clipped", sum(e["wide_clipped"] for e in entries.values()))
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": conditions.vdd, "temp": conditions.temp,
+              "folder": str(conditions.folder), "family": str(path), "trim_code": code,
+              "antennas": entries, "failed": failures}
+    (conditions.folder / "family.json").write_text(json.dumps(record, indent=1) + "\n")
+    if failures:
+        raise channel.ChannelError(f"{len(failures)} antennas of the family failed: {', '.join(failures)}")
 
 
 def write_record(conditions, antenna):
@@ -311,10 +454,9 @@ def main():
         return
 
     # The corner runs carry the band rows with the two-band acquisition, and the mismatch runs keep
-    # the standard two passes, because four passes at every sample would not fit CI's time.
+    # the standard two passes, because a wide acquisition at every sample would not fit CI's time.
     band = not draws_mismatch(conditions.header)
-    passes = 4 if band else 2
-    say(f"{'two-band acquisition, four passes' if band else 'mismatch sample: standard acquisition, two passes'}")
+    say(f"{'two-band acquisition' if band else 'mismatch sample: standard acquisition, two passes'}")
 
     # trim at 27 C and 1.8 V, with Zf's calibration at the kept code in the band runs
     if band:
@@ -332,7 +474,14 @@ def main():
     if not band:
         say(f"acquisition at {conditions.vdd} V, {conditions.temp} C, code {result.code}, sequence played back")
         columns = channel.acquisition(conditions, result.code, antenna, played_back=True)
-        standard_rows(result, columns, conditions, antenna, passes, played_back=True)
+        standard_rows(result, columns, conditions, antenna, played_back=True)
+        write_record(conditions, antenna)
+        return
+
+    # the family of antennas, from this trim and calibration
+    family_path = os.environ.get("SAIMP_FAMILY")
+    if family_path:
+        family_run(conditions, result.code, calibration, pathlib.Path(family_path))
         write_record(conditions, antenna)
         return
 
@@ -344,10 +493,13 @@ def main():
 
     # two-band acquisition with the controller at the corner, the dense plasmas beside it
     say(f"acquisition at {conditions.vdd} V, {conditions.temp} C, code {result.code}")
-    reads = band_acquisitions(conditions, result.code, antenna)
-    standard_rows(result, reads[""][1], conditions, antenna, passes)
-    for suffix, (load, columns) in reads.items():
-        band_rows(calibration, columns, conditions, load, suffix=f"_{suffix}" if suffix else "")
+    runs = band_acquisitions(conditions, result.code, antenna)
+    standard_rows(result, runs[""].narrow, conditions, antenna)
+    figure("fire_error_wide_ns", check_fire(runs[""].wide, conditions, wide=True) * 1e9)
+    for suffix, run in runs.items():
+        two_band = band_rows(calibration, run, conditions, run.antenna, suffix=f"_{suffix}" if suffix else "")
+        if suffix == "sharp":
+            fit_rows(calibration, run, conditions, run.antenna, two_band, "_sharp")
     write_record(conditions, antenna)
 
 

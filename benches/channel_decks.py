@@ -17,7 +17,7 @@ from saimp.acquisition import (  # noqa: F401
     BOARD_CAP, CALIBRATION_TONES, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0,
     RECORD_CYCLES, REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_MAX_STEP, SINE_PERIODS, SINE_ZERO_RELEASE,
     START_AT, SYNC_CYCLES, TONE_AMPLITUDE, TONE_SETTLE, TONE_WINDOW, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU,
-    WIDE_V0, ZERO_CYCLES, fire_times, reference_admittance, sine_settle, wide_v0)
+    WIDE_V0, ZERO_CYCLES, fire_times, reference_admittance, sine_settle)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -290,21 +290,21 @@ def pulse(t, centre, v0=PULSE_V0, tau=PULSE_TAU):
     return -v0 * u * np.exp(-(u * u - 1) / 2)
 
 
-def stimulus(v0=PULSE_V0, passes=2, wide_v0=WIDE_V0):
-    """PWL points of every pulse, 1 ns apart across each, narrow in the first two passes and wide after.
+def stimulus(v0=PULSE_V0, wide=False):
+    """PWL points of the pulse at each FIRE of one acquisition, 1 ns apart across each.
 
     The wide pulse starts at FIRE, five of its tau before its centre, as a triggered generator must.
     """
     points = [(0.0, 0.0)]
-    fires = fire_times(passes)
-    for index, fire in enumerate(fires):
-        if index < 2:
-            centre, tau, amplitude, start = fire + PULSE_DELAY, PULSE_TAU, v0, fire + PULSE_DELAY - 12 * PULSE_TAU
+    fires = fire_times()
+    for fire in fires:
+        if wide:
+            centre, tau, start = fire + WIDE_DELAY, WIDE_TAU, fire
         else:
-            centre, tau, amplitude, start = fire + WIDE_DELAY, WIDE_TAU, wide_v0, fire
+            centre, tau, start = fire + PULSE_DELAY, PULSE_TAU, fire + PULSE_DELAY - 12 * PULSE_TAU
         stop = centre + (centre - start)
         for t in np.arange(start, stop + 0.5e-9, 1e-9):
-            points.append((t, pulse(t, centre, amplitude, tau)))
+            points.append((t, pulse(t, centre, v0, tau)))
     end = fires[-1] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6
     points.append((end, 0.0))
     return " ".join(f"{t:.10e} {{vdd/2{v:+.9e}}}" for t, v in points), end
@@ -324,12 +324,12 @@ def controller(folder):
     return vvp
 
 
-def designed_levels(code, passes):
-    """The controller's outputs as the sequencer is designed to drive them, as (time, level) edges per pin.
+def designed_levels(code, wide=False):
+    """The controller's outputs in one acquisition as the sequencer is designed to drive them, as (time, level) edges per pin.
 
     Each output moves on a clock edge, as the logic bench checks cycle by cycle against the RTL.
     """
-    fires = fire_times(passes)
+    fires = fire_times()
     pass_end = (RECORD_CYCLES + GUARD_CYCLES) * CLOCK_PERIOD
     sel_edges = [fire - WAIT_CYCLES * CLOCK_PERIOD for fire in fires]
     end = fires[-1] + pass_end
@@ -341,8 +341,8 @@ def designed_levels(code, passes):
         edges["zero"] += [(sel_edge, 1), (sel_edge + ZERO_CYCLES * CLOCK_PERIOD, 0)]
         edges["fire"] += [(fire, 1), (fire + CLOCK_PERIOD, 0)]
     edges["zero"].append((end, 1))
-    if passes == 4:
-        edges["wide"] += [(sel_edges[2], 1), (end, 0)]
+    if wide:
+        edges["wide"] += [(sel_edges[0], 1), (end, 0)]
     return edges
 
 
@@ -372,10 +372,10 @@ def controller_lines(conditions, code, mode):
             ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p"]
 
 
-def played_back_lines(code, passes):
+def played_back_lines(code, wide):
     """The controller's designed outputs as timed levels on the kit buffers' inputs, with its bridge's edges."""
     lines = ["* controller's designed sequence, played back"]
-    levels = designed_levels(code, passes)
+    levels = designed_levels(code, wide)
     for name in BUFFERED:
         points = []
         for time, level in levels[name]:
@@ -387,17 +387,17 @@ def played_back_lines(code, passes):
     return lines
 
 
-def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0, passes=2, wide_v0=WIDE_V0, played_back=False,
-                max_step=None):
-    """One acquisition at the corner's supply and temperature, with the controller acting.
+def acquisition(conditions, code, antenna, tag="acq", v0=PULSE_V0, wide=False, played_back=False, max_step=None,
+                load="antenna"):
+    """One acquisition of two passes at the corner's supply and temperature, with the controller acting.
 
-    Two passes with MODE low, or the two-band acquisition's four with MODE high. Played back, the
+    MODE low gives the narrow pulse at both FIREs, MODE high the wide one (WIDE high). Played back, the
     controller's designed sequence drives the kit buffers in place of its co-simulated RTL and its clock.
     """
-    mode = {2: 0, 4: 1}[passes]
-    pwl, end = stimulus(v0, passes, wide_v0)
-    lines = common(conditions, conditions.vdd, conditions.temp, "antenna", antenna)
-    lines += ["", *(played_back_lines(code, passes) if played_back else controller_lines(conditions, code, mode))]
+    mode = int(wide)
+    pwl, end = stimulus(v0, wide)
+    lines = common(conditions, conditions.vdd, conditions.temp, load, antenna)
+    lines += ["", *(played_back_lines(code, wide) if played_back else controller_lines(conditions, code, mode))]
     lines += ["",
               "* stimulus behind 50 Ohm",
               f"VINS vin_src 0 pwl({pwl})",

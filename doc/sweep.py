@@ -745,9 +745,8 @@ Model sweeps
 
 {paragraph("These sweeps run the real-number model of saimp_afe (model/saimp_afe_model.sv) with the "
            "controller's RTL in Verilator, over ranges that would take the transistor channel days. Each "
-           "point is a whole two-band acquisition of four passes (narrow A and B, then wide A and B, with "
-           "the wide pulse's V0 set for the antenna's plasma frequency), divided as the channel bench divides "
-           "it: bins below 1 MHz come from the wide band unless a wide record leaves the subtractor's range. "
+           "point is a whole two-band acquisition, a narrow acquisition and then a wide one at the V0 that "
+           "the host sets from the narrow records, divided as the channel bench divides it: bins below 1 MHz come from the wide band unless a wide record leaves the subtractor's range. "
            "The model's parameters are fitted to the transistors at each point by the model_fit bench.")}
 
 {paragraph("Each process is trimmed as the chip is, at 27 C and 1.8 V on its own process and passives, with "

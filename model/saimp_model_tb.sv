@@ -59,7 +59,7 @@ module saimp_model_tb;
   real        vant;
 
   bit         acquisition;
-  bit         two_band;
+  bit         wide_mode;
   logic       held_zero = 1;
   real        centres [$];
   real        taus [$];
@@ -82,7 +82,7 @@ module saimp_model_tb;
   assign zero = acquisition ? ctrl_zero : held_zero;
   assign trim = acquisition ? ctrl_trim : code[4:0];
   assign trim_in = code[4:0];
-  assign ctrl_mode = two_band;
+  assign ctrl_mode = wide_mode;
 
   function automatic real pulse(input real t, input real tau, input real v0);
     real u;
@@ -111,11 +111,11 @@ module saimp_model_tb;
     if (!$value$plusargs("record=%s", record_path))
       $fatal(1, "saimp_model_tb: +record=FILE is required");
     if (!$value$plusargs("mode=%s", mode))
-      $fatal(1, "saimp_model_tb: +mode=acquisition, two_band, sine or tones is required");
-    if (mode != "acquisition" && mode != "two_band" && mode != "sine" && mode != "tones")
+      $fatal(1, "saimp_model_tb: +mode=acquisition, wide, sine or tones is required");
+    if (mode != "acquisition" && mode != "wide" && mode != "sine" && mode != "tones")
       $fatal(1, "saimp_model_tb: unknown mode %s", mode);
-    acquisition = mode == "acquisition" || mode == "two_band";
-    two_band = mode == "two_band";
+    acquisition = mode == "acquisition" || mode == "wide";
+    wide_mode = mode == "wide";
     void'($value$plusargs("code=%d", code));
     void'($value$plusargs("sel=%d", held_sel));
     void'($value$plusargs("load=%d", load_kind));

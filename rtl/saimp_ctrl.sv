@@ -30,7 +30,6 @@ module saimp_ctrl #(
 
   state_t                state;
   logic                  pass_b;
-  logic                  two_band;
   logic [COUNT_BITS-1:0] count;
 
   // reset synchroniser: asserts at once, releases on the clock
@@ -90,22 +89,21 @@ module saimp_ctrl #(
       startup_count <= startup_count - 1'b1;
   end
 
-  // sequencer, two passes or four in the two-band mode
+  // sequencer, two passes
   // ZERO holds the subtractor's inputs at their bias whenever no record is running, because
-  // its pseudo-resistors alone take minutes to restore them after power-up. The mode is taken
-  // on the start's edge and held to the end, so a change while busy waits for the next start.
-  // WIDE selects the pulse of the second pair of passes.
+  // its pseudo-resistors alone take minutes to restore them after power-up. WIDE carries the
+  // mode taken on the start's edge and holds it to the end, so a change while busy waits for
+  // the next start.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state    <= IDLE;
-      pass_b   <= 1'b0;
-      two_band <= 1'b0;
-      count    <= '0;
-      sel      <= 1'b1;
-      fire     <= 1'b0;
-      busy     <= STARTUP_CYCLES != 0;
-      zero     <= 1'b1;
-      wide     <= 1'b0;
+      state  <= IDLE;
+      pass_b <= 1'b0;
+      count  <= '0;
+      sel    <= 1'b1;
+      fire   <= 1'b0;
+      busy   <= STARTUP_CYCLES != 0;
+      zero   <= 1'b1;
+      wide   <= 1'b0;
     end else begin
       fire <= 1'b0;
       case (state)
@@ -114,13 +112,13 @@ module saimp_ctrl #(
             if (startup_count == STARTUP_BITS'(1))
               busy <= 1'b0;
           end else if (start_rise) begin
-            state    <= SETTLE;
-            pass_b   <= 1'b0;
-            two_band <= mode_sync[1];
-            count    <= '0;
-            sel      <= 1'b0;
-            busy     <= 1'b1;
-            zero     <= 1'b1;
+            state  <= SETTLE;
+            pass_b <= 1'b0;
+            count  <= '0;
+            sel    <= 1'b0;
+            busy   <= 1'b1;
+            zero   <= 1'b1;
+            wide   <= mode_sync[1];
           end
         end
 
@@ -148,13 +146,7 @@ module saimp_ctrl #(
           count <= count + 1'b1;
           if (count == COUNT_BITS'(GUARD_CYCLES - 1)) begin
             count <= '0;
-            if (pass_b && two_band && !wide) begin
-              state  <= SETTLE;
-              pass_b <= 1'b0;
-              sel    <= 1'b0;
-              zero   <= 1'b1;
-              wide   <= 1'b1;
-            end else if (pass_b) begin
+            if (pass_b) begin
               state <= IDLE;
               busy  <= 1'b0;
               zero  <= 1'b1;

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from saimp import measure
+
 # controller clock and strobes
 CLOCK_PERIOD = 50e-9
 CLOCK_DELAY = 25e-9
@@ -25,12 +27,18 @@ PULSE_TAU = 20e-9
 PULSE_V0 = 50e-3
 
 # wide pulse of the two-band acquisition
-# The host lowers its V0 as the antenna's resonance rises, because below the resonance
-# Vout - Vant grows as Rf/R and R falls with the plasma frequency.
 WIDE_TAU = 200e-9
 WIDE_DELAY = 1e-6
 WIDE_V0 = 50e-3
-WIDE_KNEE_HZ = 0.7e6
+
+# wide V0 from the narrow records
+# The host sets the wide V0 so that no node is predicted past 250 mV from its bias, 50 mV inside
+# the 300 mV rule, and OUT stays within 80% of the subtractor's linear range on either side.
+WIDE_EXCURSION_TARGET = 0.25
+WIDE_RANGE_USE = 0.8
+# OUT against SP - SN: subtractor 0.99 and buffer 0.93 in the model's fit at tt, taken low so that
+# the nodes before the buffer are predicted a little high
+CHANNEL_GAIN = 0.9
 
 # trim reads
 SINE_AMPLITUDE = 50e-3
@@ -62,24 +70,60 @@ def sine_settle(load):
     return SINE_SETTLE_ANTENNA if load == "antenna" else SINE_SETTLE
 
 
-def fire_times(passes=2):
-    """FIRE edges that the sequencer is designed to give, from the clock edge that first samples START.
-
-    Two passes are the standard acquisition (A, B); four are the two-band one (narrow A and B, wide A and B).
-    """
-    if passes not in (2, 4):
-        raise ValueError(f"an acquisition has 2 or 4 passes, not {passes}")
+def fire_times():
+    """FIRE edges of one acquisition (pass A, pass B) that the sequencer is designed to give, from the clock edge that first samples START."""
     first = math.ceil((START_AT - CLOCK_DELAY) / CLOCK_PERIOD)
     sample = CLOCK_DELAY + first * CLOCK_PERIOD + EDGE / 2
     fire_a = sample + (SYNC_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
     pass_seconds = (RECORD_CYCLES + GUARD_CYCLES + WAIT_CYCLES) * CLOCK_PERIOD
-    return tuple(fire_a + index * pass_seconds for index in range(passes))
+    return fire_a, fire_a + pass_seconds
 
 
-def wide_v0(resonance_hz):
-    """Host setting of the wide pulse's V0 for an antenna resonating at resonance_hz (0: none)."""
-    if not math.isfinite(resonance_hz) or resonance_hz < 0:
-        raise ValueError(f"resonance must be a finite frequency of at least 0, got {resonance_hz!r}")
-    if resonance_hz <= WIDE_KNEE_HZ:
-        return WIDE_V0
-    return WIDE_V0 * WIDE_KNEE_HZ / resonance_hz
+def narrow_to_wide(volts, rate=measure.SAMPLE_RATE, v0=PULSE_V0):
+    """A narrow record converted to the wide pulse of 1 V.
+
+    Both pulses are Gaussian derivatives, so the wide one is the narrow one through a Gaussian of
+    sigma sqrt(tau_w^2 - tau_n^2), scaled by (tau_w / tau_n)^2 and delayed by the centres' difference.
+    That filter is causal to within its delay, so a record cut at 20 us converts exactly but for its last us.
+    """
+    volts = np.asarray(volts, dtype=float)
+    count = 1 << int(math.ceil(math.log2(4 * volts.size)))
+    freq = np.fft.rfftfreq(count, 1.0 / rate)
+    w = 2 * np.pi * freq
+    sigma2 = WIDE_TAU**2 - PULSE_TAU**2
+    shift = WIDE_DELAY - PULSE_DELAY
+    gain = (WIDE_TAU / PULSE_TAU) ** 2 / v0
+    filtered = np.fft.irfft(np.fft.rfft(volts, count) * gain * np.exp(-0.5 * w * w * sigma2 - 1j * w * shift), count)
+    return filtered[:volts.size]
+
+
+def wide_v0_from_narrow(pass_a, pass_b, fire_a, fire_b, limit=WIDE_V0):
+    """The wide V0 that the host sets from the same acquisition's narrow records, each (time, volts).
+
+    OUT is CHANNEL_GAIN (Vout - Vant) in pass A and CHANNEL_GAIN (Vant - VCM) in pass B, so VOUT, ANT
+    and the subtractor's inputs follow from the two records. Returns (V0, predicted excursions per volt).
+    """
+    try:
+        _, rec_a = measure.baseline_removed(*pass_a, fire_a)
+        _, rec_b = measure.baseline_removed(*pass_b, fire_b)
+    except measure.RecordError as error:
+        raise measure.RecordError(f"narrow records for the wide V0: {error}") from None
+    out_a, out_b = narrow_to_wide(rec_a), narrow_to_wide(rec_b)
+    per_volt = {
+        "vout": float(np.max(np.abs(out_a + out_b))) / CHANNEL_GAIN,
+        "ant": float(np.max(np.abs(out_b))) / CHANNEL_GAIN,
+        "sub_out": max(float(np.max(np.abs(out_a))), float(np.max(np.abs(out_b)))) / CHANNEL_GAIN,
+        "vin": 1.0,
+    }
+    low, high = measure.LINEAR_RANGE
+    out_low = -min(float(np.min(out_a)), float(np.min(out_b)))
+    out_high = max(float(np.max(out_a)), float(np.max(out_b)))
+    bounds = [limit] + [WIDE_EXCURSION_TARGET / value for value in per_volt.values() if value > 0]
+    if out_low > 0:
+        bounds.append(WIDE_RANGE_USE * -low / out_low)
+    if out_high > 0:
+        bounds.append(WIDE_RANGE_USE * high / out_high)
+    v0 = min(bounds)
+    if not math.isfinite(v0) or v0 <= 0:
+        raise measure.RecordError(f"narrow records give no usable wide V0 ({v0!r})")
+    return v0, per_volt

@@ -121,6 +121,7 @@ def resample(time, volts, start, count, rate=SAMPLE_RATE):
 
 def baseline_removed(time, volts, fire, rate=SAMPLE_RATE, record=RECORD_SECONDS, fit=BASELINE_SECONDS):
     """The record after FIRE, less a straight line fitted to the span before FIRE."""
+    time, volts = check_record(time, volts)
     count = int(round(record * rate))
     fit_count = int(round(fit * rate))
     fit_t, fit_v = resample(time, volts, fire - fit_count / rate, fit_count, rate)

@@ -11,8 +11,8 @@ from saimp import measure, trim as trim_search, zf
 from saimp.acquisition import (  # noqa: F401
     BOARD_CAP, CALIBRATION_TONES, CLOCK_DELAY, CLOCK_PERIOD, EDGE, GUARD_CYCLES, PULSE_DELAY, PULSE_TAU, PULSE_V0,
     RECORD_CYCLES, REFERENCE_CAP, RESET_RELEASE, SINE_AMPLITUDE, SINE_PERIODS, SINE_ZERO_RELEASE, START_AT,
-    SYNC_CYCLES, TONE_AMPLITUDE, TONE_SETTLE, TONE_WINDOW, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, fire_times,
-    reference_admittance, sine_settle, wide_v0)
+    SYNC_CYCLES, TONE_AMPLITUDE, TONE_SETTLE, TONE_WINDOW, TRIM_LOAD_AT, WAIT_CYCLES, WIDE_DELAY, WIDE_TAU, WIDE_V0,
+    fire_times, reference_admittance, sine_settle, wide_v0_from_narrow)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/saimp_model_tb.sv", ROOT / "model/saimp_afe_model.sv", ROOT / "rtl/saimp_ctrl.sv"]
@@ -196,34 +196,51 @@ def trim_and_calibrate(binary, params_path, antenna, folder):
     return result, calibrate(binary, params_path, result, antenna, folder)
 
 
-def acquisition(binary, params_path, code, antenna, folder, v0=PULSE_V0):
-    """One two-pass acquisition with the controller acting."""
+def acquisition(binary, params_path, code, antenna, folder, v0=PULSE_V0, wide=False, v0_wide=WIDE_V0):
+    """One two-pass acquisition with the controller acting, MODE high and the wide pulse at both FIREs if wide."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stop = (fire_times()[1] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6) * 1e9
-    return run(binary, params_path, folder / f"model_acq_{code:02d}.txt",
-               ["+mode=acquisition", f"+code={code}", f"+v0={v0:.10e}", f"+stop_ns={stop:.3f}",
-                *load_arguments("antenna", antenna)])
+    if wide:
+        name, arguments = f"model_wide_{code:02d}.txt", ["+mode=wide", f"+wide_v0={v0_wide:.10e}"]
+    else:
+        name, arguments = f"model_acq_{code:02d}.txt", ["+mode=acquisition"]
+    columns = run(binary, params_path, folder / name,
+                  [*arguments, f"+code={code}", f"+v0={v0:.10e}", f"+stop_ns={stop:.3f}",
+                   *load_arguments("antenna", antenna)])
+
+    # WIDE at both FIREs as MODE was at START
+    high = 0.5 * np.max(columns["fire"])
+    for index, edge in enumerate(fire_edges(columns)):
+        level = columns["wide"][np.searchsorted(columns["time"], edge)] > high
+        if level != wide:
+            raise ModelError(f"WIDE is {'high' if level else 'low'} at FIRE {index + 1} of {name}")
+    return columns
 
 
 def two_band_acquisition(binary, params_path, code, antenna, folder, v0=PULSE_V0, v0_wide=None):
-    """One four-pass acquisition with MODE high, the wide pulse's V0 set by the host for the antenna."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if v0_wide is None:
-        v0_wide = wide_v0(antenna.plasma_hz)
-    stop = (fire_times(4)[3] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6) * 1e9
-    columns = run(binary, params_path, folder / f"model_two_band_{code:02d}.txt",
-                  ["+mode=two_band", f"+code={code}", f"+v0={v0:.10e}", f"+wide_v0={v0_wide:.10e}",
-                   f"+stop_ns={stop:.3f}", *load_arguments("antenna", antenna)])
+    """A narrow acquisition, then a wide one at the V0 that the host sets from the narrow records.
 
-    # WIDE low at the narrow FIREs and high at the wide ones
-    high = 0.5 * np.max(columns["fire"])
-    for index, edge in enumerate(fire_edges(columns, 4)):
-        wide = columns["wide"][np.searchsorted(columns["time"], edge)] > high
-        if wide != (index >= 2):
-            raise ModelError(f"WIDE is {'high' if wide else 'low'} at FIRE {index + 1}")
-    return columns
+    The wide run's record is placed after the narrow one's on one time axis, as the host's second START
+    follows the first, so the record holds four FIREs: narrow A and B, then wide A and B. A given
+    v0_wide replaces the host's setting.
+    """
+    narrow = acquisition(binary, params_path, code, antenna, folder, v0)
+
+    # host's wide V0 from the narrow records
+    if v0_wide is None:
+        out = (narrow["time"], narrow["out"])
+        try:
+            v0_wide, _ = wide_v0_from_narrow(out, out, *fire_edges(narrow))
+        except measure.RecordError as error:
+            raise ModelError(f"wide V0 from the narrow records: {error}") from None
+    wide = acquisition(binary, params_path, code, antenna, folder, v0, wide=True, v0_wide=v0_wide)
+
+    # wide record after the narrow one, one step on
+    shift = narrow["time"][-1] + (narrow["time"][-1] - narrow["time"][-2]) - wide["time"][0]
+    joined = {name: np.concatenate([narrow[name], wide[name]]) for name in COLUMNS}
+    joined["time"] = np.concatenate([narrow["time"], wide["time"] + shift])
+    return joined
 
 
 def fire_edges(columns, count=2):
@@ -259,7 +276,7 @@ def impedance(columns, y_open, freqs, fire=None):
 
 
 def band_impedance(columns, calibration, freqs, die_temp, fire=None):
-    """Antenna impedance at each frequency from a two-band record, with Zf taken at the die temperature.
+    """Antenna impedance at each frequency from two_band_acquisition's record, with Zf taken at the die temperature.
 
     Returns the impedances and the divide's TwoBand, which says whether a wide record left the
     subtractor's range. FIRE's edges are taken from the record unless given.

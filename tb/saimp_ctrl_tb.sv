@@ -75,7 +75,7 @@ module saimp_ctrl_tb;
   // expected outputs, checked after every clock edge
   bit   watching = 0;
   int   acquisition_edge = -1;
-  bit   acquisition_two_band = 0;
+  bit   acquisition_wide = 0;
   int   busy_until = 0;
   int   trim_edge = 0;
   logic [4:0] trim_old = 5'd16;
@@ -97,13 +97,12 @@ module saimp_ctrl_tb;
       want_wide = 1'b0;
       want_busy = edge_count < busy_until;
       cycle = edge_count - acquisition_edge;
-      if (acquisition_edge >= 0 && cycle >= 0
-          && cycle < (acquisition_two_band ? 4 : 2) * PASS_CYCLES) begin
+      if (acquisition_edge >= 0 && cycle >= 0 && cycle < 2 * PASS_CYCLES) begin
         phase     = cycle % PASS_CYCLES;
-        want_sel  = (cycle / PASS_CYCLES) % 2 == 1;
+        want_sel  = cycle >= PASS_CYCLES;
         want_zero = phase < ZERO_CYCLES;
         want_fire = phase == WAIT_CYCLES;
-        want_wide = cycle >= 2 * PASS_CYCLES;
+        want_wide = acquisition_wide;
         want_busy = 1'b1;
       end
       want_trim = edge_count >= trim_edge ? trim_new : trim_old;
@@ -111,8 +110,7 @@ module saimp_ctrl_tb;
           === {want_sel, want_zero, want_fire, want_busy, want_wide, want_trim})
         checks++;
       else
-        check(1'b0, $sformatf({"edge %0d: sel %b zero %b fire %b busy %b wide %b trim %0d, ",
-                               "expected %b %b %b %b %b %0d"},
+        check(1'b0, $sformatf("edge %0d: sel %b zero %b fire %b busy %b wide %b trim %0d, expected %b %b %b %b %b %0d",
                               edge_count, sel, zero, fire, busy, wide, trim, want_sel, want_zero, want_fire,
                               want_busy, want_wide, want_trim));
       if (acquisition_edge >= 0 && fire === 1'b1) begin
@@ -129,17 +127,14 @@ module saimp_ctrl_tb;
                     wide));
   endtask
 
-  // FIREs of the last acquisition at the designed cycles, WIDE high at those of the wide passes
-  task automatic check_fires(input bit two_band);
-    int passes;
-    passes = two_band ? 4 : 2;
-    check(fire_cycles.size() == passes, $sformatf("%0d FIREs, expected %0d", fire_cycles.size(), passes));
+  // FIREs of the last acquisition at the designed cycles, WIDE at each as MODE was at START
+  task automatic check_fires(input bit wide_mode);
+    check(fire_cycles.size() == 2, $sformatf("%0d FIREs, expected 2", fire_cycles.size()));
     foreach (fire_cycles[index]) begin
       check(fire_cycles[index] == WAIT_CYCLES + index * PASS_CYCLES,
             $sformatf("FIRE %0d at cycle %0d, expected %0d", index + 1, fire_cycles[index],
                       WAIT_CYCLES + index * PASS_CYCLES));
-      check(fire_wide[index] === (two_band && index >= 2),
-            $sformatf("WIDE %b at FIRE %0d", fire_wide[index], index + 1));
+      check(fire_wide[index] === wide_mode, $sformatf("WIDE %b at FIRE %0d", fire_wide[index], index + 1));
     end
   endtask
 
@@ -194,17 +189,17 @@ module saimp_ctrl_tb;
     acquire_band(when, held_cycles, 1'b0);
   endtask
 
-  // the same with MODE set before START, four passes when it is high
-  task automatic acquire_band(input real when, input int held_cycles, input bit two_band);
+  // the same with MODE set before START, the wide pulse's acquisition when it is high
+  task automatic acquire_band(input real when, input int held_cycles, input bit wide_mode);
     int designed;
     int seen;
     bit loose;
     designed = sampling_edge(when) + SYNC_CYCLES;
     loose = near_edge(when);
-    mode = two_band;
+    mode = wide_mode;
     to_time(when);
     start = 1'b1;
-    acquisition_two_band = two_band;
+    acquisition_wide = wide_mode;
     fire_cycles.delete();
     fire_wide.delete();
     acquisition_edge = loose ? PENDING : designed;
@@ -218,11 +213,11 @@ module saimp_ctrl_tb;
         start = 1'b0;
       end
       begin
-        wait (edge_count >= acquisition_edge + (two_band ? 4 : 2) * PASS_CYCLES + 4);
+        wait (edge_count >= acquisition_edge + 2 * PASS_CYCLES + 4);
         @(negedge clk);
       end
     join
-    check_fires(two_band);
+    check_fires(wide_mode);
   endtask
 
   // TRIM_LOAD rising at a given time with a code, TRIM_IN held for four cycles
@@ -434,14 +429,38 @@ module saimp_ctrl_tb;
     wait (edge_count == busy_until + 10);
     @(negedge clk);
 
-    // two-band acquisition, one near an edge
-    test_name = "two-band";
-    $display("tb: two-band acquisition");
+    // wide acquisition, one near an edge
+    test_name = "wide";
+    $display("tb: acquisition with MODE high");
     acquire_band(edge_time(edge_count + 3) - 20.0, 3, 1'b1);
     wait_edges(100);
-    test_name = "two-band, START at 1.000 ns from an edge";
+    test_name = "wide, START at 1.000 ns from an edge";
     acquire_band(edge_time(edge_count + 4) + 1.0, 3, 1'b1);
     wait_edges(10);
+
+    // two-band acquisition as the host runs it, the wide START soon after BUSY falls
+    test_name = "two-band, narrow START";
+    $display("tb: two-band acquisition, a narrow START then a wide one");
+    acquire_band(edge_time(edge_count + 3) - 20.0, 3, 1'b0);
+    test_name = "two-band, wide START";
+    acquire_band(edge_time(edge_count + 2) - 35.0, 3, 1'b1);
+    wait_edges(50);
+
+    // START raised in the last cycles of an acquisition and held past BUSY's fall
+    test_name = "START raised before BUSY falls";
+    $display("tb: START raised before BUSY falls and held past it");
+    fork
+      acquire_band(edge_time(edge_count + 3) - 20.0, 3, 1'b0);
+      begin
+        wait (sel === 1'b0);
+        wait_edges(2 * PASS_CYCLES - 8);
+        mode = 1'b1;
+        start = 1'b1;
+        wait_edges(40);
+        start = 1'b0;
+      end
+    join
+    wait_edges(50);
 
     // MODE changed while busy, taken at the next START only
     test_name = "MODE raised while busy";
@@ -454,14 +473,14 @@ module saimp_ctrl_tb;
       end
     join
     wait_edges(50);
-    test_name = "MODE lowered while busy";
+    test_name = "MODE lowered while busy, START ignored";
     fork
       acquire_band(edge_time(edge_count + 3) - 25.0, 3, 1'b1);
       begin
-        wait_edges(SYNC_CYCLES + PASS_CYCLES + 10);
+        wait_edges(SYNC_CYCLES + 100);
         mode = 1'b0;
-        wait_edges(2 * PASS_CYCLES);
-        mode = 1'b1;
+        wait_edges(PASS_CYCLES);
+        acquire_ignored(edge_time(edge_count + 2) - 15.0);
       end
     join
     wait_edges(50);
@@ -478,10 +497,10 @@ module saimp_ctrl_tb;
     join
     wait_edges(50);
 
-    // START held across a whole two-band acquisition
-    test_name = "START held, two-band";
-    $display("tb: START held across a two-band acquisition");
-    acquire_band(edge_time(edge_count + 3) - 30.0, 4 * PASS_CYCLES + 400, 1'b1);
+    // START held across a whole wide acquisition
+    test_name = "START held, wide";
+    $display("tb: START held across a wide acquisition");
+    acquire_band(edge_time(edge_count + 3) - 30.0, 2 * PASS_CYCLES + 400, 1'b1);
     wait_edges(2 * PASS_CYCLES);
 
     // reset in the middle of a wide pass, with SEL low and WIDE high
@@ -491,11 +510,11 @@ module saimp_ctrl_tb;
     mode = 1'b1;
     to_time(when);
     start = 1'b1;
-    acquisition_two_band = 1;
+    acquisition_wide = 1;
     acquisition_edge = sampling_edge(when) + SYNC_CYCLES;
     wait_edges(3);
     start = 1'b0;
-    wait (edge_count == acquisition_edge + 2 * PASS_CYCLES + WAIT_CYCLES + 100);
+    wait (edge_count == acquisition_edge + WAIT_CYCLES + 100);
     @(negedge clk);
     check(sel === 1'b0 && wide === 1'b1, $sformatf("before the reset: sel %b wide %b", sel, wide));
     #5;
@@ -508,12 +527,12 @@ module saimp_ctrl_tb;
       check_reset_values("in reset");
     end
     mode = 1'b0;
-    acquisition_two_band = 0;
+    acquisition_wide = 0;
     release_reset();
     $display("tb: start-up wait of %0d cycles", STARTUP_CYCLES);
     wait (edge_count == busy_until + 10);
     @(negedge clk);
-    test_name = "two-band after reset";
+    test_name = "wide after reset";
     acquire_band(edge_time(edge_count + 3) - 20.0, 3, 1'b1);
     wait_edges(10);
     mode = 1'b0;

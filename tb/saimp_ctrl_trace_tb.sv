@@ -11,7 +11,7 @@ module saimp_ctrl_trace_tb;
   real start_at = 1200.25;
   real stop_at = 200000.0;
   int  code = 16;
-  int  two_band = 0;
+  int  wide_mode = 0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -31,12 +31,12 @@ module saimp_ctrl_trace_tb;
     .sel(sel), .trim(trim), .fire(fire), .busy(busy), .zero(zero), .wide(wide));
 
   assign trim_in = code[4:0];
-  assign mode = two_band[0];
+  assign mode = wide_mode[0];
 
   // clock with its rising edges where the bench's clock crosses half the supply
   initial begin
     void'($value$plusargs("code=%d", code));
-    void'($value$plusargs("mode=%d", two_band));
+    void'($value$plusargs("mode=%d", wide_mode));
     void'($value$plusargs("stop_ns=%f", stop_at));
     #(clock_edge);
     forever begin

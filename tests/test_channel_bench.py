@@ -122,22 +122,3 @@ def test_header_without_its_mismatch_switch_fails(tmp_path):
     header.write_text("* corner\n.temp 27\n")
     with pytest.raises(channel_decks.ChannelError, match="cannot tell"):
         channel.draws_mismatch(header)
-
-
-def test_wide_v0_falls_above_the_knee():
-    knee = 0.7e6
-    assert channel_decks.wide_v0(0) == pytest.approx(50e-3)
-    assert channel_decks.wide_v0(0.617e6) == pytest.approx(50e-3)
-    assert channel_decks.wide_v0(2e6) == pytest.approx(50e-3 * knee / 2e6)
-    assert channel_decks.wide_v0(10e6) == pytest.approx(3.5e-3)
-    with pytest.raises(ValueError):
-        channel_decks.wide_v0(-1.0)
-
-
-def test_four_passes_follow_the_first_two():
-    two, four = channel_decks.fire_times(2), channel_decks.fire_times(4)
-    assert four[:2] == two
-    steps = np.diff(four)
-    assert steps == pytest.approx([steps[0]] * 3)
-    with pytest.raises(ValueError):
-        channel_decks.fire_times(3)

@@ -143,7 +143,7 @@ def test_model_two_band_reads_the_antenna_over_the_band(tmp_path, ideal_model):
     assert calibration.capacitance == pytest.approx(8.4e-12 + result.code * 0.1e-12, rel=1e-3)
     assert calibration.open_capacitance == pytest.approx(2e-12, rel=1e-3)
 
-    print("four-pass acquisition, divided over the band")
+    print("narrow and wide acquisitions, divided over the band")
     columns = model.two_band_acquisition(binary, params_path, result.code, antenna, tmp_path)
     assert len(model.fire_edges(columns, 4)) == 4
     freqs = np.array([0.1e6, 0.6e6, 1e6, 20e6])

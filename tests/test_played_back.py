@@ -26,9 +26,10 @@ def trace_binary(tmp_path_factory):
     return binary
 
 
-def rtl_edges(binary, code, passes):
-    """Every change of the RTL's outputs, in seconds, per pin."""
-    done = subprocess.run(["vvp", "-n", str(binary), f"+code={code}", f"+mode={int(passes == 4)}",
+def rtl_edges(binary, code, wide):
+    """Every change of the RTL's outputs, in seconds, per pin, with MODE high at START if wide."""
+    print(f"tracing the RTL at code {code}, MODE {'high' if wide else 'low'}")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+code={code}", f"+mode={int(wide)}",
                            "+stop_ns=200000"], check=True, capture_output=True, text=True)
     edges = {pin: [] for pin in PINS}
     for line in done.stdout.splitlines():
@@ -57,11 +58,11 @@ def changes(edges, after):
     return moved
 
 
-@pytest.mark.parametrize("passes", [2, 4])
-def test_played_back_sequence_is_the_rtl_sequence(trace_binary, passes):
+@pytest.mark.parametrize("wide", [False, True])
+def test_played_back_sequence_is_the_rtl_sequence(trace_binary, wide):
     code = 21
-    rtl = rtl_edges(trace_binary, code, passes)
-    played = channel_decks.designed_levels(code, passes)
+    rtl = rtl_edges(trace_binary, code, wide)
+    played = channel_decks.designed_levels(code, wide=wide)
     start = channel_decks.START_AT
     for pin in PINS:
         # the levels at START are the played-back sequence's first
@@ -75,9 +76,19 @@ def test_played_back_sequence_is_the_rtl_sequence(trace_binary, passes):
             assert abs(t_seen - t_want) < 1e-9, (pin, t_seen, t_want)
 
 
+@pytest.mark.parametrize("wide", [False, True])
+def test_rtl_fires_at_the_designed_times(trace_binary, wide):
+    rises = [time for time, level in changes(rtl_edges(trace_binary, 21, wide)["fire"], 0.0) if level]
+    designed = channel_decks.fire_times()
+    print("FIRE rises at " + ", ".join(f"{time * 1e6:.4f} us" for time in rises))
+    assert len(rises) == len(designed) == 2
+    for seen, want in zip(rises, designed):
+        assert abs(seen - want) < 1e-9
+
+
 def test_a_sequence_one_clock_late_is_caught(trace_binary):
-    rtl = rtl_edges(trace_binary, 21, 2)
-    played = channel_decks.designed_levels(21, 2)
+    rtl = rtl_edges(trace_binary, 21, False)
+    played = channel_decks.designed_levels(21)
     late = [(time + channel_decks.CLOCK_PERIOD, level) for time, level in changes(played["fire"], 0.0)]
     seen = changes(rtl["fire"], channel_decks.START_AT)
     assert any(abs(a[0] - b[0]) > 1e-9 for a, b in zip(seen, late))

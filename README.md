@@ -225,10 +225,10 @@ specification's limits. Its last line decides: only `SIGNOFF PASS` is signed off
 | ANT | inout | VCM | To the antenna through the 100 nF board capacitor |
 | OUT | output | about 0.6 to 1.1 V | To the ADC, 5 pF |
 | CLK, RST_N, START | input | CMOS | 20 MHz clock, reset, acquisition start on a rising edge |
-| MODE | input | CMOS | Two-band acquisition (four passes) when high, taken at START's rising edge |
+| MODE | input | CMOS | Pulse of the acquisition, taken at START's rising edge: low for the narrow pulse, high for the wide one |
 | TRIM_IN[4:0], TRIM_LOAD | input | CMOS | Trim code, loaded on a rising edge of its strobe |
 | FIRE, PASS, BUSY | output | CMOS | Pulse trigger, current pass (SEL), acquisition running |
-| WIDE | output | CMOS | Pulse to send at the next FIRE: low for the narrow pulse, high for the wide one |
+| WIDE | output | CMOS | Pulse to send at this acquisition's FIREs: low for the narrow pulse, high for the wide one |
 
 Release RST_N only once the supply and VCM are valid. BUSY then stays high for 15 ms (300,000
 clocks), while the 100 nF board capacitor charges to VCM through Rf, and START and TRIM_LOAD are
@@ -245,12 +245,13 @@ wait, and no edge falls inside a record. ZERO closes the subtractor's reset swit
 while idle and for the first 2 us of each wait. A START or TRIM_LOAD while BUSY is ignored, and
 so is a START held high: only its rising edge starts an acquisition.
 
-With MODE high at START's rising edge, one START runs the two-band acquisition: four passes of
-the same timing, narrow A and B, then wide A and B. WIDE rises with the SEL edge that begins the
-third pass and falls with BUSY, so the pulse generator sends the narrow pulse at the first two
-FIREs and the wide pulse at the last two. FIRE rises 400, 1220, 2040 and 2860 cycles after SEL
-first falls. MODE passes a two-flop synchroniser like START, and a change of MODE while BUSY
-waits for the next START. With MODE low the acquisition is the two passes above, cycle for cycle.
+MODE selects the pulse of an acquisition and is taken at START's rising edge. With MODE low, WIDE
+stays low and the pulse generator sends the narrow pulse at both FIREs. With MODE high the two
+passes keep the same timing, and WIDE rises with the SEL edge that begins pass A and falls with
+BUSY, so the generator sends the wide pulse at both FIREs. In either mode FIRE rises 400 and 1220
+cycles after SEL first falls, and BUSY falls 1640 cycles after it. MODE passes a two-flop
+synchroniser like START and must be valid at the clock edge that first sees START high. A change
+of MODE while BUSY waits for the next START.
 
 START, TRIM_LOAD and RST_N pass two-flop synchronisers. SEL falls two clock edges after the
 first edge that sees START high, and FIRE rises 400 cycles later. The trim register takes TRIM_IN
@@ -276,20 +277,24 @@ A plasma frequency of 0 is a bare C0.
 ### The band from 100 kHz to 20 MHz
 
 The narrow pulse carries 2% of its peak at 100 kHz, too little against the baseline's drift, so
-the band is read by the two-band acquisition (MODE high). The generator sends the narrow pulse at
-the first two FIREs and a Gaussian derivative of tau 200 ns, centred 1 us after FIRE and starting
-at FIRE, at the last two (WIDE high). The divide (`measure.divide_two_band`) takes every bin below
-1 MHz from the wide passes and every bin from 1 MHz up from the narrow ones. Below 1 MHz the wide
-pulse carries more energy than the narrow 50 mV pulse for any wide V0 above 1.01 mV.
+the band is read by two acquisitions, a narrow one (MODE low) and then a wide one (MODE high),
+whose pulse is a Gaussian derivative of tau 200 ns, centred 1 us after FIRE and starting at FIRE.
+The divide (`measure.divide_two_band`) takes every bin below 1 MHz from the wide passes and every
+bin from 1 MHz up from the narrow ones. Below 1 MHz the wide pulse carries more energy than the
+narrow 50 mV pulse for any wide V0 above 1.01 mV. Raise START for the wide acquisition only after
+BUSY has fallen, because a START that rises while BUSY is high is ignored.
 
-The wide pulse's V0 is the host's setting. Below the antenna's resonance Vout - Vant grows as
-Rf/R, and R falls as the plasma thickens, so the host lowers V0 as the resonance that the narrow
-band shows rises (`acquisition.wide_v0`):
-
-| Resonance | Wide V0 | Largest excursion in the wide passes (`channel`, worst of tt, ss_cold, ff_hot) |
-|---|---|---|
-| up to 0.7 MHz, or none (a bare capacitor) | 50 mV | 124 mV (the specification's antenna, 0.617 MHz) |
-| above 0.7 MHz | 50 mV x 0.7 MHz / resonance | 146 mV at 2 MHz (17.5 mV), 228 mV at 10 MHz (3.5 mV) |
+The wide pulse's V0 is the host's setting, and you take it from the narrow records of the same
+measurement (`acquisition.wide_v0_from_narrow`). Below the antenna's resonance Vout - Vant grows
+as Rf/R, and R falls with the plasma's density and with its collision rate, so a V0 that suited
+the previous antenna can put VOUT 400 mV from its bias when the antenna changes. Both pulses are
+Gaussian derivatives, so the wide pass's record is the narrow one through a Gaussian of sigma
+sqrt(tau_w^2 - tau_n^2), scaled by (tau_w/tau_n)^2 and delayed by the centres' difference. That
+conversion is causal within its delay, so the 20 us narrow records predict the wide ones exactly
+but for their last microsecond. OUT is about 0.9 (Vout - Vant) in pass A and 0.9 (Vant - VCM) in
+pass B, so the predicted records give VOUT, ANT and the subtractor's output as well. The host
+sets V0 to the largest value, at most 50 mV, for which no node is predicted past 250 mV from its
+bias and OUT stays within 80% of the subtractor's linear range on either side.
 
 The divide flags a wide record whose OUT, less its baseline, leaves the subtractor's measured
 range of -75 mV to +375 mV from its rest (`benches/subtractor_range.sp`: the gain of the
