@@ -83,7 +83,7 @@ clean:
 # Family of antennas at one corner, outside CI
 # The family's run prints no row of the specification, so signoff sim's verdict is not its result:
 # doc/antennas.py fails when the family's record is missing or an antenna failed.
-ANTENNA_JOBS ?= 4
+ANTENNA_JOBS ?= 6
 FAMILY := $(CURDIR)/tests/cases/antennas.csv
 
 .PHONY: antennas

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import channel_decks as channel  # noqa: E402
-from saimp import acquisition, family, measure, plasma, zf  # noqa: E402
+from saimp import acquisition, family, measure, plasma, polarity, zf  # noqa: E402
 
 BAND_MHZ = [0.1, 0.2, 0.5, 0.6, 2, 5, 15, 20]
 BAND_LOW = 0.1e6
@@ -26,6 +26,8 @@ LINEARITY_CODE = 16
 DENSE_PLASMAS = [(2e6, "2mhz"), (10e6, "10mhz")]
 DENSE_COLLISION = 0.17
 SHARP_PLASMA = "dense_3mhz_q50"
+NARROW_REPEATS = 2
+NARROW_KEEP = 0.95
 DIE_TEMPERATURE_ERROR = 5.0
 FAMILY_FILE = pathlib.Path(__file__).resolve().parents[1] / "tests/cases/antennas.csv"
 
@@ -149,30 +151,67 @@ def check_fire(columns, conditions, wide=False):
 
 @dataclasses.dataclass
 class TwoBandRun:
-    """A narrow acquisition, the host's wide V0 from its records, and the wide acquisition at that V0."""
+    """A narrow acquisition, the host's wide V0 from its records, and the wide acquisition at that V0.
+
+    With opposed pulses each record is half the difference of the acquisition and a second one with the
+    pulse inverted, which cancels the readout's even-order distortion.
+    """
 
     antenna: measure.Antenna
     narrow: dict
     wide: dict
     wide_v0: float
     per_volt: dict
+    narrow_record: tuple
+    narrow_v0: float
+    wide_record: tuple
 
     def records(self):
-        narrow = (self.narrow["time"], self.narrow["out"])
-        wide = (self.wide["time"], self.wide["out"])
+        narrow, wide = self.narrow_record, self.wide_record
         return [narrow, narrow, wide, wide], [*channel.fire_times(), *channel.fire_times()]
 
 
-def two_band_acquisition(conditions, code, antenna, tag="acq", played_back=False, label=""):
-    """The two-band acquisition as a host runs it: two STARTs, the wide V0 set between them."""
-    narrow = channel.acquisition(conditions, code, antenna, tag=f"{tag}_narrow", played_back=played_back)
+def two_band_acquisition(conditions, code, antenna, tag="acq", played_back=False, label="", opposed=False):
+    """The two-band acquisition as a host runs it: a START for each pulse, the wide V0 set before the last.
+
+    A narrow acquisition that would drive a node past 250 mV is repeated at the narrow V0 that its
+    records give, at most twice, because the records of an overdriven channel understate its gain.
+    """
     fires = channel.fire_times()
+    v0 = channel.PULSE_V0
+    narrow = channel.acquisition(conditions, code, antenna, tag=f"{tag}_narrow", played_back=played_back)
+    for attempt in range(NARROW_REPEATS):
+        out = (narrow["time"], narrow["out"])
+        lower, _ = acquisition.narrow_v0_from_narrow(out, out, *fires, v0=v0)
+        if lower >= NARROW_KEEP * v0:
+            break
+        say(f"narrow V0{label} lowered from {v0 * 1e3:.2f} to {lower * 1e3:.2f} mV")
+        v0 = lower
+        narrow = channel.acquisition(conditions, code, antenna, tag=f"{tag}_narrow_{attempt + 1}", v0=v0,
+                                     played_back=played_back)
     out = (narrow["time"], narrow["out"])
-    v0, per_volt = acquisition.wide_v0_from_narrow(out, out, *fires)
-    say(f"wide V0{label} {v0 * 1e3:.2f} mV from the narrow records (predicted VOUT {per_volt['vout'] * v0 * 1e3:.0f} mV "
-        f"from bias)")
-    wide = channel.acquisition(conditions, code, antenna, tag=f"{tag}_wide", v0=v0, wide=True, played_back=played_back)
-    return TwoBandRun(antenna, narrow, wide, v0, per_volt)
+    if opposed:
+        inverted = channel.acquisition(conditions, code, antenna, tag=f"{tag}_narrow_inverted", v0=-v0,
+                                       played_back=played_back)
+        out = opposed_record(out, inverted, fires, f"narrow{label}")
+    wide_v0, per_volt = acquisition.wide_v0_from_narrow(out, out, *fires, narrow_v0=v0)
+    say(f"wide V0{label} {wide_v0 * 1e3:.2f} mV from the narrow records (predicted VOUT "
+        f"{per_volt['vout'] * wide_v0 * 1e3:.0f} mV from bias)")
+    wide = channel.acquisition(conditions, code, antenna, tag=f"{tag}_wide", v0=wide_v0, wide=True,
+                               played_back=played_back)
+    wide_record = (wide["time"], wide["out"])
+    if opposed:
+        inverted = channel.acquisition(conditions, code, antenna, tag=f"{tag}_wide_inverted", v0=-wide_v0, wide=True,
+                                       played_back=played_back)
+        wide_record = opposed_record(wide_record, inverted, fires, f"wide{label}")
+    return TwoBandRun(antenna, narrow, wide, wide_v0, per_volt, out, v0, wide_record)
+
+
+def opposed_record(record, inverted, fires, what):
+    try:
+        return polarity.opposed(record, (inverted["time"], inverted["out"]), fires)
+    except measure.RecordError as error:
+        raise channel.ChannelError(f"opposed {what} records: {error}") from None
 
 
 def excursion(columns, fires):
@@ -311,7 +350,8 @@ def plasma_label(antenna):
 def band_acquisitions(conditions, code, antenna):
     """The two-band acquisitions of the antenna, the dense plasmas and the family's sharp plasma, side by side.
 
-    The controller's RTL acts in the antenna's, and its designed sequence is played back in the others'.
+    The controller's RTL acts in the antenna's, and its designed sequence is played back in the others',
+    which also read the narrow pulse inverted, as a host does for the plasma fit.
     """
     antennas = {"": antenna}
     for plasma_hz, suffix in DENSE_PLASMAS:
@@ -323,7 +363,8 @@ def band_acquisitions(conditions, code, antenna):
         for suffix, load in antennas.items():
             say(f"two-band acquisition{plasma_label(load) if suffix else ''} at code {code}")
             futures[suffix] = pool.submit(two_band_acquisition, conditions, code, load, tag=f"acq{suffix}",
-                                          played_back=bool(suffix), label=plasma_label(load) if suffix else "")
+                                          played_back=bool(suffix), label=plasma_label(load) if suffix else "",
+                                          opposed=bool(suffix))
         return {suffix: future.result() for suffix, future in futures.items()}
 
 
@@ -347,6 +388,7 @@ def family_entry(calibration, conditions, name, run):
         "band_judged": family.band_judged(antenna),
         "fit_judged": family.fit_judged(antenna),
         "wide_v0_mv": run.wide_v0 * 1e3,
+        "narrow_v0_mv": run.narrow_v0 * 1e3,
         "wide_excursion_mv": excursion(run.wide, channel.fire_times()) * 1e3,
         "narrow_excursion_mv": excursion(run.narrow, channel.fire_times()) * 1e3,
         "wide_clipped": bool(two_band.clipped),
@@ -381,7 +423,8 @@ def family_run(conditions, code, calibration, path):
     entries, failures = {}, {}
 
     def one(name, load):
-        run = two_band_acquisition(conditions, code, load, tag=f"family_{name}", played_back=True, label=f" ({name})")
+        run = two_band_acquisition(conditions, code, load, tag=f"family_{name}", played_back=True, label=f" ({name})",
+                                   opposed=True)
         return family_entry(calibration, conditions, name, run)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -97,18 +97,12 @@ def narrow_to_wide(volts, rate=measure.SAMPLE_RATE, v0=PULSE_V0):
     return filtered[:volts.size]
 
 
-def wide_v0_from_narrow(pass_a, pass_b, fire_a, fire_b, limit=WIDE_V0):
-    """The wide V0 that the host sets from the same acquisition's narrow records, each (time, volts).
+def largest_v0(out_a, out_b, limit, range_use):
+    """The largest V0, at most LIMIT, for pass A and pass B records of OUT given per volt of V0.
 
     OUT is CHANNEL_GAIN (Vout - Vant) in pass A and CHANNEL_GAIN (Vant - VCM) in pass B, so VOUT, ANT
-    and the subtractor's inputs follow from the two records. Returns (V0, predicted excursions per volt).
+    and the subtractor's output follow from the two records. Returns (V0, predicted excursions per volt).
     """
-    try:
-        _, rec_a = measure.baseline_removed(*pass_a, fire_a)
-        _, rec_b = measure.baseline_removed(*pass_b, fire_b)
-    except measure.RecordError as error:
-        raise measure.RecordError(f"narrow records for the wide V0: {error}") from None
-    out_a, out_b = narrow_to_wide(rec_a), narrow_to_wide(rec_b)
     per_volt = {
         "vout": float(np.max(np.abs(out_a + out_b))) / CHANNEL_GAIN,
         "ant": float(np.max(np.abs(out_b))) / CHANNEL_GAIN,
@@ -120,10 +114,40 @@ def wide_v0_from_narrow(pass_a, pass_b, fire_a, fire_b, limit=WIDE_V0):
     out_high = max(float(np.max(out_a)), float(np.max(out_b)))
     bounds = [limit] + [WIDE_EXCURSION_TARGET / value for value in per_volt.values() if value > 0]
     if out_low > 0:
-        bounds.append(WIDE_RANGE_USE * -low / out_low)
+        bounds.append(range_use * -low / out_low)
     if out_high > 0:
-        bounds.append(WIDE_RANGE_USE * high / out_high)
+        bounds.append(range_use * high / out_high)
     v0 = min(bounds)
     if not math.isfinite(v0) or v0 <= 0:
-        raise measure.RecordError(f"narrow records give no usable wide V0 ({v0!r})")
+        raise measure.RecordError(f"records give no usable V0 ({v0!r})")
     return v0, per_volt
+
+
+def removed_pair(pass_a, pass_b, fire_a, fire_b, what):
+    try:
+        _, rec_a = measure.baseline_removed(*pass_a, fire_a)
+        _, rec_b = measure.baseline_removed(*pass_b, fire_b)
+    except measure.RecordError as error:
+        raise measure.RecordError(f"{what}: {error}") from None
+    return rec_a, rec_b
+
+
+def narrow_v0_from_narrow(pass_a, pass_b, fire_a, fire_b, v0=PULSE_V0):
+    """The narrow V0 at which no node of these narrow records, taken at V0, would pass 250 mV from its bias.
+
+    A very dense plasma draws so much current that the 50 mV narrow pulse itself drives VOUT out of
+    its range, so the host repeats such a narrow acquisition at this V0. It never exceeds V0, and OUT
+    may use its whole linear range. Returns (V0, excursions per volt).
+    """
+    rec_a, rec_b = removed_pair(pass_a, pass_b, fire_a, fire_b, "narrow records for the narrow V0")
+    return largest_v0(rec_a / v0, rec_b / v0, abs(v0), 1.0)
+
+
+def wide_v0_from_narrow(pass_a, pass_b, fire_a, fire_b, limit=WIDE_V0, narrow_v0=PULSE_V0):
+    """The wide V0 that the host sets from the same acquisition's narrow records, each (time, volts), taken at NARROW_V0.
+
+    Returns (V0, predicted excursions per volt of the wide pulse).
+    """
+    rec_a, rec_b = removed_pair(pass_a, pass_b, fire_a, fire_b, "narrow records for the wide V0")
+    out_a, out_b = narrow_to_wide(rec_a, v0=narrow_v0), narrow_to_wide(rec_b, v0=narrow_v0)
+    return largest_v0(out_a, out_b, limit, WIDE_RANGE_USE)

@@ -58,3 +58,30 @@ def test_truncated_narrow_record_fails():
     short = load("wide_b_antenna_truncated.txt")
     with pytest.raises(measure.RecordError, match="narrow records"):
         acquisition.wide_v0_from_narrow(load("pass_a_antenna.txt"), short, NARROW_FIRE, WIDE_FIRES[1])
+
+
+def test_ordinary_narrow_pulse_is_kept():
+    v0, per_volt = acquisition.narrow_v0_from_narrow(load("pass_a_antenna.txt"), load("pass_b_antenna.txt"),
+                                                     NARROW_FIRE, NARROW_FIRE)
+    assert v0 == pytest.approx(acquisition.PULSE_V0)
+
+
+def test_overdriving_narrow_pulse_is_lowered_to_the_target():
+    pass_a, pass_b = load("pass_a_antenna.txt"), load("pass_b_antenna.txt")
+    heavy = (pass_a[0], 8 * pass_a[1])
+    v0, per_volt = acquisition.narrow_v0_from_narrow(heavy, pass_b, NARROW_FIRE, NARROW_FIRE)
+    _, rec_a = measure.baseline_removed(*heavy, NARROW_FIRE)
+    _, rec_b = measure.baseline_removed(*pass_b, NARROW_FIRE)
+    vout = np.max(np.abs(rec_a + rec_b)) / acquisition.CHANNEL_GAIN
+    print(f"VOUT {vout * 1e3:.0f} mV at 50 mV, V0 lowered to {v0 * 1e3:.2f} mV")
+    assert vout > acquisition.WIDE_EXCURSION_TARGET
+    assert per_volt["vout"] * v0 <= acquisition.WIDE_EXCURSION_TARGET * (1 + 1e-9)
+    assert v0 < acquisition.PULSE_V0 * acquisition.WIDE_EXCURSION_TARGET / vout * 1.01
+
+
+def test_wide_v0_follows_the_narrow_v0_it_was_read_at():
+    pass_a, pass_b = load("pass_a_antenna.txt"), load("pass_b_antenna.txt")
+    half = [(record[0], 0.5 * record[1]) for record in (pass_a, pass_b)]
+    _, full = acquisition.wide_v0_from_narrow(pass_a, pass_b, NARROW_FIRE, NARROW_FIRE)
+    _, read_half = acquisition.wide_v0_from_narrow(*half, NARROW_FIRE, NARROW_FIRE, narrow_v0=25e-3)
+    assert read_half["vout"] == pytest.approx(full["vout"], rel=1e-9)
