@@ -4,10 +4,12 @@ Family of antennas
 A probe meets thin and dense plasmas, low and high collision rates, other C0 and bare capacitors
 outside the plasma, so the channel is judged on a family of antennas kept in
 ``tests/cases/antennas.csv``. ``make antennas CORNER=X`` trims and calibrates the channel once at the
-corner, then runs each antenna's two-band acquisition in its own ngspice run with the controller's
-designed sequence played back: the narrow acquisition, the wide V0 set from its records, and the
-wide acquisition. Each antenna is then divided bin by bin through Zf's calibration and fitted with
-the plasma fit. ``doc/antennas.py`` writes the tables below from the runs' records.
+corner, then runs each antenna's measurement as the host makes it, each acquisition in its own
+ngspice run with the controller's designed sequence played back: the narrow acquisition (repeated
+at a lower V0 where it overdrives the channel), the same with the pulse inverted, the wide V0 set
+from their records, and the wide acquisition with both polarities. Each antenna is then divided
+bin by bin through Zf's calibration and fitted with the plasma fit. ``doc/antennas.py`` writes the
+tables below from the runs' records.
 
 The per-bin |Z| and phase are judged (3% and 3 deg) for bare capacitors, for antennas with Q up to 3,
 and for antennas with Q up to 10 that resonate at 0.5 MHz or above, because only their ring through

@@ -440,3 +440,93 @@ saimp_driver and saimp_bias extracted and every other block as its schematic.
      - minor
      - Corrected in the plan.
      - None needed.
+
+Review of the band on other antennas
+------------------------------------
+
+Antennas other than the specification's were run through the channel bench at the three corners
+and their plasmas fitted to the calibrated band; the findings below come from that review, the
+design review of the plan, section "Every antenna at every temperature". The figures after the fix
+come from ``make antennas`` at each corner (``doc/antennas.rst`` names the runs) and from the
+unit tests named, with saimp_driver and saimp_bias extracted and every other block as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The band is met for the specification's antenna alone at ss_cold: twice its C0, thin and
+       lossy plasmas, an antenna resonating near 1 MHz and a bare capacitor of about 2 pF miss 3% or
+       3 deg, because the open capacitance at ANT falls 69 to 100 fF from 27 C to -40 C.
+     - serious
+     - Not built yet: switches at ANT and in the trim array that hold over temperature are the next
+       work.
+     - ``make antennas CORNER=ss_cold`` shows the misses; ``select_ant_drift`` at every corner.
+   * - 37
+     - Sharp resonances (Q of 30 to 50) miss at every corner, and the collision rate fitted from the
+       band is 7 to 41% low.
+     - serious
+     - The plasma is fitted to the records as windowed (``saimp/plasma.py``). The runs showed that
+       the readout's even-order distortion set the collision rate's error at tt, so the host reads
+       each pair with the pulse inverted as well (``saimp/polarity.py``).
+     - ``plasma_fit_sharp`` and ``collision_fit_sharp`` at every corner (the family's 3 MHz plasma
+       at Q of 50); the family's fit columns.
+   * - 38
+     - A low-collision dense plasma puts a node 379 to 438 mV from its bias in the wide passes.
+     - serious
+     - The wide V0 comes from the same measurement's narrow records (finding 41), set for 250 mV.
+     - ``wide_excursion_sharp`` at every corner; the family's wide excursions.
+   * - 39
+     - The record-length rule ignored the board capacitor, whose loop with a sharp antenna outlasts
+       the 20 us record (an ideal divide reads -23.7% at a 3 MHz, Q 50 resonance).
+     - serious
+     - The fit predicts pass A from pass B through the board capacitor, cut to the same window; the
+       divide flags the bins whose truncation exceeds 0.5%; the per-bin rows judge antennas with Q
+       up to 3, or up to 10 resonating at 0.5 MHz or above, and bare capacitors. A host-set record of
+       40 us is not built (signoff/pending).
+     - ``tests/test_plasma.py`` (Q 50 antennas at 3 and 0.2 MHz recovered from synthesised records
+       with the board capacitor, the predicted truncation against the ideal divide); the family's
+       flagged bins.
+   * - 40
+     - Zf's delay follows the stored code and the supply, not the die temperature alone.
+     - serious
+     - Not built yet: bootstrapped trim switches or a law for each bit's units are the next work.
+     - The crossings' band phase (``crossing_band`` in signoff/pending).
+   * - 41
+     - A wide V0 taken from the previous acquisition breaks the 300 mV rule when the antenna changes.
+     - serious
+     - The wide pair runs on a START of its own (MODE high), and the host sets its V0 from the narrow
+       records of the same measurement (``acquisition.wide_v0_from_narrow``), so no earlier antenna
+       enters it.
+     - ``logic_bench`` (both modes, a narrow START then a wide one, MODE changed while BUSY);
+       ``tests/test_wide_v0.py``; the wide excursion rows.
+   * - 42
+     - The fit reports plasma parameters that the band cannot resolve (a bare capacitor, a resonance
+       at 50 kHz or 30 MHz).
+     - serious
+     - The fit reports each parameter's standard error against a floor of 0.05% of Yf and of the
+       open admittance per bin, and flags "no resonance in the band" and "collision rate not
+       resolved".
+     - ``tests/test_plasma.py``: the bare capacitor and every out-of-band plasma show no resonance
+       in the band; the bare capacitor and the 50 kHz plasma at Q of 50 show the collision rate not
+       resolved. At a collision ratio of 0.17 the 50 kHz plasma's collision term is 1.6 deg at
+       0.1 MHz, and a 30 MHz plasma's is 3.1 to 26 deg at 20 MHz, so the floor resolves them; those
+       three cases stay in as listed misses.
+   * - 43
+     - An NMOS alone on ANT misses the select's on-resistance row at ss_cold.
+     - serious
+     - Not built yet: the select's ANT side is the next work.
+     - The switches bench at every corner.
+   * - 44
+     - Three tones and a three-parameter Zf cannot reach 0.05% above 10 MHz at code 28.
+     - minor
+     - At tt and code 15 the tones put Yf within 0.11% and 0.006 deg at 2 to 5 MHz, and the
+       collision rate's error came from the pulse's distortion, not Zf's form (finding 37). A tone
+       near 20 MHz and each bit's units as j w Ct/(1 + j w tau) are left for the work on the trim
+       switches.
+     - The family's fit and band rows at 15 and 20 MHz; the crossings.

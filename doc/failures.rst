@@ -368,3 +368,62 @@ Band phase at 20 MHz with ss, res and cap low, at -40 C (open, two attempts)
    and |Z| at 1 MHz read +1.01% there and +1.31% at the crossing, so it was not adopted. A delay
    that follows the die temperature, or switches whose on-resistance does not depend on it, is
    left for later work.
+
+Every antenna: the family and the plasma fit
+--------------------------------------------
+
+These failures were met while the channel was run on the family of antennas
+(``tests/cases/antennas.csv``) and the plasma fit was added. The runs are ``make antennas`` at the
+named corner, with saimp_driver and saimp_bias extracted and every other block as its schematic;
+the single-polarity runs were made on commit 2784331 and the others on the copies named.
+
+Wide V0 from the previous acquisition
+   The host set the wide V0 from the resonance of the previous acquisition, so a change of antenna
+   between acquisitions could put VOUT about 400 mV from its bias and clip the wide records. The
+   wide pair now runs on a START of its own, and the host takes its V0 from the same measurement's
+   narrow records: the narrow record converts exactly to the wide pulse through a Gaussian, so the
+   excursion of every node is predicted before the wide pulse is sent. The family's wide excursions
+   stay within 250 mV at tt (largest 248 mV, the 30 MHz plasma).
+
+Collision rate of sharp plasmas from the readout's distortion
+   With the narrow pulse at 50 mV the fitted collision rate of the family's 3 MHz plasma at Q of 50
+   read 23.7% low at tt, and 24.6% low with the 2 MHz plasma at Q of 33 at ss_cold. The error grew in
+   proportion to the pulse (-11.4% at 25 mV, -6.3% at 10 mV) and changed sign with the pulse
+   inverted (+19.1%), so it is even-order distortion. Open and reference reads by the 50 mV pulse
+   showed an extra conductance of about 380 nS against the tone calibration, and -0.27 deg of Yf at
+   1 MHz, while half the difference of the two polarities agreed with the tones within 28 nS and
+   0.002 deg at 3 MHz. A tone's square falls at DC and at twice its frequency, where the calibration
+   does not look, but a pulse's square lands in the band. Most of it comes from the output buffer,
+   and a memoryless square law of the buffer explained none of it, so the records could not be
+   corrected sample by sample. A calibration taken with one polarity of the pulse over-corrected the
+   3 MHz plasma to +62%, because the distortion follows each load's own waveform. The fix is a second
+   acquisition of each pair with the pulse inverted, divided as half the difference
+   (``saimp/polarity.py``): the 3 MHz plasma then read +0.63% at tt, and the 0.2 MHz plasma at Q of
+   50, whose resonance is read by the wide pair, moved from +19.2% to -2.2% once the wide pair was
+   opposed too (run on a copy of the tt run's folder).
+
+Inverted records below the subtractor's range
+   The inverted pulse sends OUT as far below its rest as the first pulse sends it above, beyond the
+   -75 mV at which the subtractor's gain has fallen 1%. Bounding both polarities to that side was
+   tried on four antennas at tt: the fitted parameters and the worst bins moved by at most 0.05% and
+   0.05 deg except at the 30 MHz plasma (-1.38% against +1.64% at 20 MHz), while the wide V0 fell by
+   up to four times (0.58 mV for the 30 MHz plasma, below the 1.01 mV at which the wide pulse still
+   outweighs the narrow one). The opposed difference cancels the even part of that compression, so
+   the one-sided bound was kept.
+
+Narrow pulse overdriving dense plasmas and large capacitors
+   A 30 MHz plasma draws so much current through the 50 mV narrow pulse that OUT rose 488 mV in pass
+   A and VOUT 531 mV from its bias at tt, and the 30 MHz plasma read -16% at 20 MHz and its C0 20%
+   low. With 20 pF, bare or in a 0.5 MHz plasma, pass A's OUT fell 102 mV below its rest, beyond the
+   subtractor's range. The host now checks the narrow records and, where a node would pass 250 mV or
+   OUT leave the range, repeats the narrow acquisition at the V0 that the records give (twice at
+   most, because an overdriven record understates the gain). The 30 MHz plasma then read -1.82% over
+   the band at tt.
+
+Per-bin |Z| at sharp resonances (kept as the method's limit)
+   The per-bin divide reads the 3 MHz plasma at Q of 50 8% low at its resonance even with opposed
+   pulses, and the 0.2 MHz plasma at Q of 50 58% low, because the board capacitor's loop with the
+   antenna rings past the 20 us record. This is the record, not the circuit: the plasma fit predicts
+   pass A from pass B as windowed and recovers those antennas, and the divide flags the bins whose
+   truncation, predicted from the fitted antenna, exceeds 0.5%. The per-bin rows judge only antennas
+   whose ring dies inside the record.

@@ -4,9 +4,10 @@ import numpy as np
 
 from saimp import measure
 
-# The sum of the two acquisitions is their even-order distortion, a few percent of their difference.
-# A larger sum means that the pulses were not opposed or the records do not belong together.
-OPPOSED_LIMIT = 0.2
+# The sum of the two acquisitions is their even-order response. At ss_cold a slow, rectified part
+# of it reaches 0.40 of the difference in pass A with dense plasmas, so only a larger sum means that
+# the pulses were not opposed or the records do not belong together.
+OPPOSED_LIMIT = 0.5
 
 
 def opposed(plus, minus, fires, rate=measure.SAMPLE_RATE, record=measure.RECORD_SECONDS,

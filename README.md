@@ -313,6 +313,44 @@ to pass A. With the die temperature given 5 C low or high, the worst error over 
 The 1 MHz row of the specification stays on the standard divide through Zf,nom and the stored
 code, so it reads alike in the corner and mismatch runs.
 
+### The plasma fit
+
+A probe's product is the plasma's density and collision rate. `plasma.fit` fits the antenna's C0,
+1/L (held at or above 0) and collision rate to the two-band records by predicting the pass A
+record from the pass B record through the calibrated Zf, the open admittance, the 100 nF board
+capacitor and the candidate antenna, cut to the same 20 us window. Pass B is close to the pulse
+itself, and A follows from B through a causal transfer, so the prediction is exact inside the
+window and the record's length does not bias the fit. The fit weighs each bin from 0.1 to 20 MHz
+by its own magnitude, takes the narrow pair from 1 MHz up and the wide pair below, and reports each
+parameter's standard error against a floor of 0.05% of Yf and of the open admittance in every bin.
+It flags "no resonance in the band" where the plasma frequency's error exceeds 0.5% or the
+resonance lies outside 0.1 to 20 MHz, and "collision rate not resolved" where the collision
+rate's error exceeds 5%.
+
+The bin-by-bin divide is still given, and `plasma.truncated_bins` flags the bins whose truncation,
+predicted from the fitted antenna, exceeds 0.5%. The board capacitor in series with the antenna's L
+and R forms a slow loop damped at half the collision rate, so with a sharp resonance the ring
+outlasts the record and the divided |Z| at the resonance is wrong by tens of percent, even for a
+perfect channel. Read such an antenna from the fit.
+
+The readout's even-order distortion moves the fitted collision rate of a sharp resonance by tens of
+percent at a 50 mV pulse, so for the plasma fit the host reads each pair twice, the second time with
+the pulse inverted (the generator's polarity, with the controller unchanged), and `polarity.opposed`
+takes half the difference of the two. A measurement is then four STARTs:
+
+| START | MODE | Pulse | Set by the host before it |
+|---|---|---|---|
+| 1 | low | narrow, +V0 | V0 of 50 mV |
+| 2 | low | narrow, -V0 | V0 lowered from the first records where they overdrive the channel (`acquisition.narrow_v0_from_narrow`) |
+| 3 | high | wide, +V0 | V0 from the opposed narrow records (`acquisition.wide_v0_from_narrow`) |
+| 4 | high | wide, -V0 | |
+
+A very dense plasma or a large capacitor draws so much current that the 50 mV narrow pulse itself
+drives VOUT or OUT out of range (530 mV from bias with a 30 MHz plasma at tt), so where the first
+narrow records predict a node past 250 mV or OUT outside the subtractor's range, the host repeats
+the narrow acquisition at the lower V0 that they give, at most twice. The channel bench's
+`two_band_acquisition` runs this sequence.
+
 ### Production trim
 
 Production trim reads a 1 MHz tone of 50 mV with the pads open and with a 10 pF board reference,
@@ -359,6 +397,11 @@ model's open read and acquisition at code 16 and the transistors' alike, and com
 1 MHz after each side's own open subtraction. `model/params_tt.txt` is the tt fit, written by
 `make model-fit CORNER=tt` and kept for the controller's bench.
 
+The model's two-band acquisition (`saimp.model.two_band_acquisition`, used by `make sweep`) is two
+runs as the host makes them: a narrow acquisition with MODE low, the wide V0 from its records, and
+a wide acquisition with MODE high. The model is linear, so it carries none of the readout's
+even-order distortion, and its records are read with one polarity.
+
 ## Controller
 
 `rtl/saimp_ctrl.sv` goes through the kit's stock OpenROAD flow for sky130hd at 20 MHz by
@@ -370,7 +413,8 @@ ff (-40 C and 100 C, 1.95 V).
 
 The self-checking bench (`tb/saimp_ctrl_tb.sv`) checks every output after every clock edge against
 the designed sequence: reset values, the start-up wait, two passes with FIRE, SEL and ZERO at their
-cycles, strobes ignored while BUSY, strobes at several phases of the clock, START held high, a
+cycles, both values of MODE with WIDE, a narrow START followed by a wide one, MODE changed while
+BUSY, strobes ignored while BUSY, strobes at several phases of the clock, START held high, a
 reset in the middle of a pass, and a whole measurement through the model that must return the
 antenna's |Z| within 3%. It runs on the RTL in Verilator and, without the model, on the routed
 netlist in Icarus with the kit's cell models. The reset test (`tb/saimp_ctrl_reset_tb.sv`) starts
