@@ -604,6 +604,35 @@ def band_misses(run, rows):
     return found
 
 
+def family_summary():
+    """The family of antennas at each corner, from the records that make antennas leaves."""
+    rows, runs = [], []
+    for corner in CORNERS:
+        found = sorted((ROOT / "build/antennas" / corner).glob("run/**/family.json"))
+        if len(found) != 1:
+            rows.append([corner, "not run", "", "", "", "", ""])
+            continue
+        record = json.loads(found[0].read_text())
+        state = (ROOT / "build/antennas" / corner / "state.txt").read_text().strip()
+        runs.append(f"make antennas CORNER={corner} on {state}")
+        entries = record["antennas"].values()
+        band = [entry for entry in entries if entry["band_judged"]]
+        fitted = [entry for entry in entries if entry["fit_judged"]]
+
+        def worst(values):
+            return max(values, key=abs) if values else float("nan")
+
+        rows.append([corner, f"{worst([e['z_error_worst_pct'] for e in band]):+.2f}%",
+                     f"{worst([e['phase_error_worst_deg'] for e in band]):+.2f} deg",
+                     f"{worst([e['fit']['plasma_pct'] for e in fitted]):+.3f}%",
+                     f"{worst([e['fit']['collision_pct'] for e in fitted]):+.2f}%",
+                     f"{max(e['wide_excursion_mv'] for e in entries):.0f} mV",
+                     str(len(record["failed"]) + sum(e["wide_clipped"] for e in entries))])
+    table = grid(["Corner", "Worst |Z| (3%)", "Worst phase (3 deg)", "Plasma frequency (0.5%)",
+                  "Collision rate (5%)", "Wide excursion (300 mV)", "Failed or clipped"], rows)
+    return table, runs
+
+
 def write(run, sweep_records, figures, origins, notes):
     rows = rows_of(CONFIG)
     table = Performance(run, rows)
@@ -642,6 +671,8 @@ def write(run, sweep_records, figures, origins, notes):
     margin_text = " ".join(f"At {corner} this case crosses 0 dB at {crossing / 1e6:.1f} MHz with "
                            f"{margin:.1f} deg of margin." for corner, (crossing, margin) in margins.items())
 
+    family_table, family_runs = family_summary()
+    family_runs = family_runs or ["no run of make antennas yet"]
     state = sweep_records["state"] if sweep_records else None
     if state:
         sweep_text = ("The model curves come from the sweep S1 (doc/sweep.rst), in which each process is "
@@ -820,6 +851,20 @@ Impedance error
 {picture("sweep_conditions.png", "|Z| error against temperature and supply at the tt process (model of S1, transistor points of R1)")}
 
 {picture("sweep_antenna.png", "|Z| error against the antenna's C0, plasma frequency and collision rate at tt (model of S1)")}
+
+Family of antennas
+------------------
+
+{paragraph("The channel is also judged on the project's family of thirteen antennas (tests/cases/antennas.csv): "
+           "bare capacitors of 2 and 20 pF, plasmas from 50 kHz to 30 MHz with C0 from 5 to 20 pF and collision "
+           "ratios from 0.02 to 1. Each is measured as the host measures it, with opposed pulses and the wide V0 "
+           "from the narrow records, and its plasma is fitted to the records. The per-bin columns take the "
+           "antennas whose ring dies inside the record (bare capacitors, Q up to 3, or up to 10 resonating at "
+           "0.5 MHz or above), and the fit columns every plasma resonating inside the band. The figures come "
+           "from " + joined(family_runs) + ", with saimp_driver and saimp_bias extracted and every other block "
+           "as its schematic, and doc/antennas.rst gives each antenna.")}
+
+{family_table}
 
 Driver loop
 -----------

@@ -24,7 +24,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from saimp import measure  # noqa: E402
+from saimp import family, measure, plasma  # noqa: E402
 
 BUILD = ROOT / "build/sweep"
 CONFIG = "signoff/saimp.toml"
@@ -45,6 +45,7 @@ C0S = [5e-12, 7.5e-12, 10e-12, 12.5e-12, 15e-12]
 PLASMAS = [0.0, 0.25e6, 0.5e6, 0.617e6, 1.0e6, 1.5e6, 2.0e6]
 COLLISIONS = [0.02, 0.05, 0.1, 0.17, 0.3, 0.5]
 SPOT_ANTENNA = measure.Antenna(c0=6e-12, plasma_hz=1.5e6, collision_ratio=0.05)
+FAMILY = ROOT / "tests/cases/antennas.csv"
 
 # transistor band rows of the channel, by frequency
 BAND_ROWS = [(0.1e6, "z_error_band_0p1"), (0.2e6, "z_error_band_0p2"), (0.5e6, "z_error_band_0p5"),
@@ -61,7 +62,8 @@ SPOT_RECORD = ROOT / "build/sim/tt-c06p-plasma1.5e6-collision0.05/spec/channel/t
 
 SUMMARY_FIELDS = ["z_kohm", "z_error_pct", "phase_error_deg", "worst_pct", "worst_mhz", "phase_worst_deg",
                   "phase_worst_mhz", "clipped"]
-ANTENNA_FIELDS = ["sweep", "c0_pf", "plasma_mhz", "collision_ratio", "code", *SUMMARY_FIELDS, "status"]
+FIT_FIELDS = ["plasma_fit_pct", "collision_fit_pct", "fit_flags"]
+ANTENNA_FIELDS = ["sweep", "c0_pf", "plasma_mhz", "collision_ratio", "code", *SUMMARY_FIELDS, *FIT_FIELDS, "status"]
 CONDITION_FIELDS = ["sweep", "temp_c", "vdd_v", "params", "code", *SUMMARY_FIELDS, "status"]
 BAND_FIELDS = ["corner", "freq_mhz", "z_error_pct", "phase_error_deg"]
 
@@ -150,7 +152,7 @@ def read_csv(path, fields):
         rows = list(reader)
     for row in rows:
         for key, text in row.items():
-            if key in ("sweep", "corner", "status", "params"):
+            if key in ("sweep", "corner", "status", "params", "fit_flags"):
                 continue
             row[key] = float(text) if text != "" else None
     return rows
@@ -439,8 +441,11 @@ def summary(z, freqs, antenna, clipped):
             "phase_worst_mhz": freqs[worst_phase] / 1e6, "clipped": float(clipped)}
 
 
-def read_point(model, binary, params, trimmed, antenna, folder):
-    """One two-band model acquisition at the trimmed code; Z over the band through the calibration."""
+def read_point(model, binary, params, trimmed, antenna, folder, fit=False):
+    """One two-band model acquisition at the trimmed code; Z over the band through the calibration.
+
+    With FIT the plasma is also fitted to the records, and its errors against the antenna are returned.
+    """
     # The model has no temperature of its own. Its Rf at each point is fitted there from the kit's
     # res_high_po, so it moves from the trim's Rf by the kit's coefficient, which zf.rf_ratio applies
     # (within 0.02% at tt from -40 to 125 C). The die temperature is therefore the read's fit temperature.
@@ -451,7 +456,19 @@ def read_point(model, binary, params, trimmed, antenna, folder):
     z, two_band = model.band_impedance(columns, calibration, freqs, model.temperature(params))
     if z.shape != freqs.shape or not np.all(np.isfinite(z)):
         raise SweepError(f"the model's impedance over the band is not {freqs.size} finite values")
-    return freqs, z, two_band.clipped
+    if not fit:
+        return freqs, z, two_band.clipped, {}
+    out = (columns["time"], columns["out"])
+    fitted = plasma.fit([out] * 4, model.fire_edges(columns, 4), calibration, model.temperature(params),
+                        use_wide=not two_band.clipped)
+    flags = [text for flag, text in ((fitted.resonance_in_band, "no resonance in the band"),
+                                     (fitted.collision_resolved, "collision rate not resolved")) if not flag]
+    figures = {"fit_flags": "; ".join(flags)}
+    if not antenna.bare:
+        wp = 2 * np.pi * antenna.plasma_hz
+        figures["plasma_fit_pct"] = 100.0 * (fitted.plasma_hz / antenna.plasma_hz - 1.0)
+        figures["collision_fit_pct"] = 100.0 * (fitted.collision_rate / (antenna.collision_ratio * wp) - 1.0)
+    return freqs, z, two_band.clipped, figures
 
 
 def antenna_points():
@@ -463,6 +480,7 @@ def antenna_points():
     points += [("collision", measure.Antenna(c0=base.c0, plasma_hz=base.plasma_hz, collision_ratio=ratio))
                for ratio in COLLISIONS]
     points.append(("spot", SPOT_ANTENNA))
+    points += [(f"family {name}", point) for name, point in family.read(FAMILY).items()]
     return points
 
 
@@ -502,7 +520,7 @@ def run_model(params, failures, config=CONFIG):
             raise SweepError(f"no fitted parameters for {label}")
         if process not in trims:
             raise SweepError(f"the trim of {process} failed")
-        return read_point(model, binary, param_path, trims[process], point, folder)
+        return read_point(model, binary, param_path, trims[process], point, folder, fit=label.startswith("family"))
 
     band, antennas, conditions = [], [], []
     tt = corner_conditions(config)["tt"]
@@ -516,8 +534,8 @@ def run_model(params, failures, config=CONFIG):
                 where += (f" (C0 {point.c0 * 1e12:g} pF, plasma {point.plasma_hz / 1e6:g} MHz, "
                           f"collision {point.collision_ratio:g})")
             try:
-                freqs, z, clipped = result.result()
-                figures, status = summary(z, freqs, point, clipped), "ok"
+                freqs, z, clipped, fit_figures = result.result()
+                figures, status = {**summary(z, freqs, point, clipped), **fit_figures}, "ok"
                 say(f"{where}: |Z| error at 1 MHz {figures['z_error_pct']:+.3f}%, "
                     f"worst {figures['worst_pct']:+.3f}% at {figures['worst_mhz']:.2f} MHz, worst phase "
                     f"{figures['phase_worst_deg']:+.2f} deg at {figures['phase_worst_mhz']:.2f} MHz"
@@ -536,8 +554,8 @@ def run_model(params, failures, config=CONFIG):
                                    "code": code, **figures, "status": status})
             elif kind == "antenna":
                 antennas.append({"sweep": label, "c0_pf": point.c0 * 1e12, "plasma_mhz": point.plasma_hz / 1e6,
-                                 "collision_ratio": point.collision_ratio, "code": code, **figures,
-                                 "status": status})
+                                 "collision_ratio": point.collision_ratio, "code": code,
+                                 **{key: "" for key in FIT_FIELDS}, **figures, "status": status})
             else:
                 key, value = label.split()[1].split("=")
                 conditions.append({"sweep": key,
@@ -705,7 +723,13 @@ def write_document(records, values, output):
     antenna_rows = [[row["sweep"], f"{row['c0_pf']:g}", f"{row['plasma_mhz']:g}", f"{row['collision_ratio']:g}",
                      number(row["z_kohm"], ".3f"), number(row["z_error_pct"], "+.3f"),
                      number(row["phase_error_deg"], "+.2f"), *worst_cells(row)]
-                    for row in antennas]
+                    for row in antennas if not row["sweep"].startswith("family")]
+    family_rows = [[row["sweep"].split()[1], *worst_cells(row),
+                    number(row["plasma_fit_pct"], "+.3f", "none"), number(row["collision_fit_pct"], "+.2f", "none"),
+                    row["fit_flags"] or ("" if row["status"] == "ok" else "failed")]
+                   for row in antennas if row["sweep"].startswith("family")]
+    family_table = grid(["Antenna", "Worst (%)", "Worst phase (deg)", "Plasma fit (%)", "Collision fit (%)",
+                         "Flags"], family_rows)
     antenna_table = grid(["Sweep", "C0 (pF)", "Plasma (MHz)", "Collision", "|Z| at 1 MHz (kOhm)", "1 MHz (%)",
                           "Phase (deg)", "Worst (%)", "Worst phase (deg)"], antenna_rows)
     clipped = [row["sweep"] + f" {row['plasma_mhz']:g} MHz" for row in antennas if row["clipped"]]
@@ -803,6 +827,16 @@ Antenna
 {paragraph(f"One parameter at a time is moved from the specification's antenna (10 pF, 0.617 MHz, 0.17). "
            "With a plasma, each antenna's worst error sits at or next to its own resonance. " + ring_text
            + clipped_text)}
+
+Family of antennas
+------------------
+
+{paragraph("The project's family of antennas (tests/cases/antennas.csv) read by the model at tt, each with "
+           "one polarity of the pulse, and its plasma fitted to the records as windowed (saimp/plasma.py). "
+           "The model is linear, so it shows the method's own accuracy; doc/antennas.rst gives the "
+           "transistor channel at the three corners, read with opposed pulses.")}
+
+{family_table}
 
 {paragraph(f"The transistor run of ``{SPOT_COMMAND}`` (record {records['spot']['folder']}, written "
            f"{records['spot']['written']}) read |Z| of {records['spot']['z_kohm']:.2f} kOhm at 1 MHz, "
