@@ -115,8 +115,8 @@ def linearity(conditions, antenna):
     for v0 in (channel.PULSE_V0, SMALL_V0):
         say(f"acquisition with V0 = {v0 * 1e3:.0f} mV at code {LINEARITY_CODE}")
         tag = f"acq_{v0 * 1e3:.0f}mv"
-        columns = channel.acquisition(conditions, LINEARITY_CODE, antenna, tag=tag, v0=v0, played_back=True,
-                                      max_step=channel.ACQUISITION_MAX_STEP)
+        columns = channel.acquisition(conditions, LINEARITY_CODE, antenna, tag=tag, v0=v0)
+        check_fire(columns, conditions)
         out = (columns["time"], columns["out"])
         fire_a, fire_b = channel.fire_times()
         freq, z = measure.divide(out, out, fire_a, fire_b)
@@ -171,12 +171,17 @@ class TwoBandRun:
         return [narrow, narrow, wide, wide], [*channel.fire_times(), *channel.fire_times()]
 
 
-def two_band_acquisition(conditions, code, antenna, tag="acq", played_back=False, label="", opposed=False):
+def two_band_acquisition(conditions, code, antenna, tag="acq", played_back=False, label="", opposed=False,
+                         opposed_wide=None):
     """The two-band acquisition as a host runs it: a START for each pulse, the wide V0 set before the last.
 
     A narrow acquisition that would drive a node past 250 mV is repeated at the narrow V0 that its
     records give, at most twice, because the records of an overdriven channel understate its gain.
+    The wide acquisition always plays the controller's sequence back, at the co-simulated run's step
+    when the narrow one is co-simulated, because the clock's edges would set its time step.
     """
+    opposed_wide = opposed if opposed_wide is None else opposed_wide
+    wide_step = None if played_back else channel.ACQUISITION_MAX_STEP
     fires = channel.fire_times()
     v0 = channel.PULSE_V0
     narrow = channel.acquisition(conditions, code, antenna, tag=f"{tag}_narrow", played_back=played_back)
@@ -198,11 +203,11 @@ def two_band_acquisition(conditions, code, antenna, tag="acq", played_back=False
     say(f"wide V0{label} {wide_v0 * 1e3:.2f} mV from the narrow records (predicted VOUT "
         f"{per_volt['vout'] * wide_v0 * 1e3:.0f} mV from bias)")
     wide = channel.acquisition(conditions, code, antenna, tag=f"{tag}_wide", v0=wide_v0, wide=True,
-                               played_back=played_back)
+                               played_back=True, max_step=wide_step)
     wide_record = (wide["time"], wide["out"])
-    if opposed:
+    if opposed_wide:
         inverted = channel.acquisition(conditions, code, antenna, tag=f"{tag}_wide_inverted", v0=-wide_v0, wide=True,
-                                       played_back=played_back)
+                                       played_back=True, max_step=wide_step)
         wide_record = opposed_record(wide_record, inverted, fires, f"wide{label}")
     return TwoBandRun(antenna, narrow, wide, wide_v0, per_volt, out, v0, wide_record)
 
@@ -350,8 +355,10 @@ def plasma_label(antenna):
 def band_acquisitions(conditions, code, antenna):
     """The two-band acquisitions of the antenna, the dense plasmas and the family's sharp plasma, side by side.
 
-    The controller's RTL acts in the antenna's, and its designed sequence is played back in the others',
-    which also read the narrow pulse inverted, as a host does for the plasma fit.
+    The controller's RTL acts in the antenna's narrow acquisition, and its designed sequence is played
+    back in the rest. The plasmas also read the narrow pulse inverted, as a host does for the plasma fit.
+    Their resonances lie in the narrow band, so CI's runs leave the wide pulse at one polarity, which
+    moved the 3 MHz plasma's fitted collision rate by 0.14% at tt in the family's runs.
     """
     antennas = {"": antenna}
     for plasma_hz, suffix in DENSE_PLASMAS:
@@ -364,7 +371,7 @@ def band_acquisitions(conditions, code, antenna):
             say(f"two-band acquisition{plasma_label(load) if suffix else ''} at code {code}")
             futures[suffix] = pool.submit(two_band_acquisition, conditions, code, load, tag=f"acq{suffix}",
                                           played_back=bool(suffix), label=plasma_label(load) if suffix else "",
-                                          opposed=bool(suffix))
+                                          opposed=bool(suffix), opposed_wide=False)
         return {suffix: future.result() for suffix, future in futures.items()}
 
 
@@ -538,11 +545,10 @@ def main():
     say(f"acquisition at {conditions.vdd} V, {conditions.temp} C, code {result.code}")
     runs = band_acquisitions(conditions, result.code, antenna)
     standard_rows(result, runs[""].narrow, conditions, antenna)
-    figure("fire_error_wide_ns", check_fire(runs[""].wide, conditions, wide=True) * 1e9)
     for suffix, run in runs.items():
         two_band = band_rows(calibration, run, conditions, run.antenna, suffix=f"_{suffix}" if suffix else "")
-        if suffix == "sharp":
-            fit_rows(calibration, run, conditions, run.antenna, two_band, "_sharp")
+        if suffix in ("", "sharp") and not run.antenna.bare:
+            fit_rows(calibration, run, conditions, run.antenna, two_band, f"_{suffix}" if suffix else "")
     write_record(conditions, antenna)
 
 

@@ -29,6 +29,10 @@ PARENTS = ["cells/saimp_subtractor.spice", "cells/saimp_afe.spice"]
 ACQUISITION_MAX_STEP = "5n"
 PLAYED_BACK_MAX_STEP = "20n"
 
+# Every PWL point is a breakpoint. Points 5 ns apart across the wide pulse read the wide band within
+# 0.004% and 0.011 deg of 1 ns points at tt (a 2 MHz plasma), in 40% of the time.
+WIDE_PWL_STEP = 5e-9
+
 FIRE_TOLERANCE = 1e-9
 BRIDGE_EDGE = 100e-12
 WINDOW_SHIFT = 20e-9
@@ -291,7 +295,7 @@ def pulse(t, centre, v0=PULSE_V0, tau=PULSE_TAU):
 
 
 def stimulus(v0=PULSE_V0, wide=False):
-    """PWL points of the pulse at each FIRE of one acquisition, 1 ns apart across each.
+    """PWL points of the pulse at each FIRE of one acquisition, a fortieth of its tau apart or closer.
 
     The wide pulse starts at FIRE, five of its tau before its centre, as a triggered generator must.
     """
@@ -299,11 +303,11 @@ def stimulus(v0=PULSE_V0, wide=False):
     fires = fire_times()
     for fire in fires:
         if wide:
-            centre, tau, start = fire + WIDE_DELAY, WIDE_TAU, fire
+            centre, tau, start, step = fire + WIDE_DELAY, WIDE_TAU, fire, WIDE_PWL_STEP
         else:
-            centre, tau, start = fire + PULSE_DELAY, PULSE_TAU, fire + PULSE_DELAY - 12 * PULSE_TAU
+            centre, tau, start, step = fire + PULSE_DELAY, PULSE_TAU, fire + PULSE_DELAY - 12 * PULSE_TAU, 1e-9
         stop = centre + (centre - start)
-        for t in np.arange(start, stop + 0.5e-9, 1e-9):
+        for t in np.arange(start, stop + 0.5 * step, step):
             points.append((t, pulse(t, centre, v0, tau)))
     end = fires[-1] + RECORD_CYCLES * CLOCK_PERIOD + 1e-6
     points.append((end, 0.0))
