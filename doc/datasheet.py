@@ -349,7 +349,7 @@ def pin_table():
 # Acquisition timing, from the run's record
 
 def acquisition_record(run):
-    record = run.folder / "spec/channel/tt/acq.txt"
+    record = run.folder / "spec/channel/tt/acq_narrow.txt"
     if not record.exists():
         raise DatasheetError(f"{relative(record)} is missing")
     return channel.read_columns(record, channel.ACQUISITION_COLUMNS)
@@ -357,7 +357,7 @@ def acquisition_record(run):
 
 def start_time(run):
     """START's rising edge as the run's acquisition deck drives it."""
-    deck = run.folder / "spec/channel/tt/acq.sp"
+    deck = run.folder / "spec/channel/tt/acq_narrow.sp"
     found = re.search(r"(?m)^VSTART start 0 pwl\(0 0 (\S+) 0 ", deck.read_text()) if deck.exists() else None
     if not found:
         raise DatasheetError(f"{relative(deck)} drives no START pulse that can be read")

@@ -347,7 +347,7 @@ saimp_driver and saimp_bias extracted and every other block as its schematic.
      - serious
      - The two-band acquisition: MODE on the controller runs four passes, the generator sends a
        Gaussian derivative of tau 200 ns in the last two (WIDE), and the divide takes the bins
-       below 1 MHz from them.
+       below 1 MHz from them. The wide pair has since moved to a START of its own (finding 41).
      - The band rows of ``channel`` at every corner: 0.1 MHz reads -0.08%, -0.14% and -0.09% at
        tt, ss_cold and ff_hot; the crossings record.
    * - 22
@@ -432,7 +432,7 @@ saimp_driver and saimp_bias extracted and every other block as its schematic.
    * - 34
      - Four passes at every channel point could not fit CI's time.
      - serious
-     - The four passes, the calibration's tones and the dense plasmas run only in the three corner
+     - The wide acquisitions, the calibration's tones and the dense plasmas run only in the three corner
        runs of ``channel``; the mismatch runs keep two passes and skip the untrimmed read.
      - The README's table of core-minutes per bench.
    * - 35

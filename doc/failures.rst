@@ -383,7 +383,7 @@ Wide V0 from the previous acquisition
    wide pair now runs on a START of its own, and the host takes its V0 from the same measurement's
    narrow records: the narrow record converts exactly to the wide pulse through a Gaussian, so the
    excursion of every node is predicted before the wide pulse is sent. The family's wide excursions
-   stay within 250 mV at tt (largest 248 mV, the 30 MHz plasma).
+   stay within 250 mV at every corner (largest 247 mV) on commit 501902b.
 
 Collision rate of sharp plasmas from the readout's distortion
    With the narrow pulse at 50 mV the fitted collision rate of the family's 3 MHz plasma at Q of 50
@@ -398,9 +398,10 @@ Collision rate of sharp plasmas from the readout's distortion
    corrected sample by sample. A calibration taken with one polarity of the pulse over-corrected the
    3 MHz plasma to +62%, because the distortion follows each load's own waveform. The fix is a second
    acquisition of each pair with the pulse inverted, divided as half the difference
-   (``saimp/polarity.py``): the 3 MHz plasma then read +0.63% at tt, and the 0.2 MHz plasma at Q of
-   50, whose resonance is read by the wide pair, moved from +19.2% to -2.2% once the wide pair was
-   opposed too (run on a copy of the tt run's folder).
+   (``saimp/polarity.py``): the 3 MHz plasma then read +0.68% at tt (runs on copies of the tt run's
+   folder), and the 0.2 MHz plasma at Q of 50, whose resonance is read by the wide pair, moved from
+   +19.2% to -2.2% once the wide pair was opposed too. On commit 501902b every plasma of the family
+   that resonates in the band is fitted within 0.49% and 4.2% at every corner.
 
 Inverted records below the subtractor's range
    The inverted pulse sends OUT as far below its rest as the first pulse sends it above, beyond the
@@ -417,8 +418,8 @@ Narrow pulse overdriving dense plasmas and large capacitors
    low. With 20 pF, bare or in a 0.5 MHz plasma, pass A's OUT fell 102 mV below its rest, beyond the
    subtractor's range. The host now checks the narrow records and, where a node would pass 250 mV or
    OUT leave the range, repeats the narrow acquisition at the V0 that the records give (twice at
-   most, because an overdriven record understates the gain). The 30 MHz plasma then read -1.82% over
-   the band at tt.
+   most, because an overdriven record understates the gain). The 30 MHz plasma then read +1.64% over
+   the band at tt on commit 501902b, but +26.9% at 20 MHz at ff_hot, which is not analysed further.
 
 Per-bin |Z| at sharp resonances (kept as the method's limit)
    The per-bin divide reads the 3 MHz plasma at Q of 50 8% low at its resonance even with opposed

@@ -25,7 +25,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     folder = ROOT / f"build/sim/{args.corner}/spec/channel/{args.corner}"
-    record = folder / "acq.txt"
+    record = folder / "acq_narrow.txt"
     if not record.exists():
         sys.exit(f"plot: {record} is missing; run make sim CORNER={args.corner} first")
 

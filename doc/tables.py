@@ -528,7 +528,8 @@ def analysis_temps(path):
 def check_temperatures(folder, temp):
     """Trim reads at 27 C and the acquisition at the read temperature, as ngspice reports them."""
     trims = sorted(folder.glob("read_open_*.log")) + sorted(folder.glob("read_ref_*.log"))
-    acquisition = folder / "acq.log"
+    # mismatch samples run one acquisition, the corner runs a narrow and a wide one
+    acquisition = folder / "acq.log" if (folder / "acq.log").exists() else folder / "acq_narrow.log"
     if not trims or not acquisition.exists():
         raise TableError(f"{folder.relative_to(ROOT)} lacks its trim or acquisition logs")
     for path in trims:
