@@ -140,7 +140,9 @@ the user's own folders, was green. `make test` took 848 s of wall time on 8 core
 core-minutes of CPU time (user and system, from bash's `times` around it). The clean-clone run of
 commit b3b1922 before it, in which the wide pulse was drawn at 1 ns points, every dense plasma read
 both pulses with both polarities and the linearity bench was played back, took 898 s and 93.4
-core-minutes, and the clean-clone run of commit 46d03ea, before this acquisition, 922 s and 90.2.
+core-minutes, and the clean-clone run of commit 46d03ea, before this acquisition, 922 s and 90.2. The clean-clone
+run of commit dccf5b7, which changed only documents, the report scripts and the pending list, was
+green in 896 s and 80.8 core-minutes (its figures were not compared with those above).
 The CPU time moves with how busy the machine is (81.6 to 98.9 core-minutes over three runs of the
 same circuits earlier). The table gives each bench's share, written by `python3 doc/ci_time.py
 build/signoff --total 75.4` from that run's folders. The `channel` and `model` benches record their
