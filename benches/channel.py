@@ -338,13 +338,13 @@ def fit_antenna(calibration, run, conditions, two_band):
 def fit_rows(calibration, run, conditions, antenna, two_band, suffix):
     """Plasma frequency and collision rate fitted to the records, against the antenna's."""
     fitted = fit_antenna(calibration, run, conditions, two_band)
-    wp = 2 * np.pi * antenna.plasma_hz
+    errors = fitted.percent_errors(antenna)
     say(f"fitted{plasma_label(antenna)}: C0 {fitted.c0 * 1e12:.4f} pF, plasma {fitted.plasma_hz / 1e6:.5f} MHz, "
         f"collision ratio {fitted.collision_ratio:.5f}, errors {100 * fitted.plasma_hz_error:.3f}% and "
         f"{100 * fitted.collision_ratio_error:.3f}% (one sigma)")
-    figure(f"plasma_fit{suffix}_pct", 100.0 * (fitted.plasma_hz / antenna.plasma_hz - 1.0))
-    figure(f"collision_fit{suffix}_pct", 100.0 * (fitted.collision_rate / (antenna.collision_ratio * wp) - 1.0))
-    figure(f"c0_fit{suffix}_pct", 100.0 * (fitted.c0 / antenna.c0 - 1.0))
+    figure(f"plasma_fit{suffix}_pct", errors["plasma"])
+    figure(f"collision_fit{suffix}_pct", errors["collision"])
+    figure(f"c0_fit{suffix}_pct", errors["c0"])
     return fitted
 
 
@@ -382,10 +382,9 @@ def family_entry(calibration, conditions, name, run):
     fitted = fit_antenna(calibration, run, conditions, two_band)
     records, fires = run.records()
     truncated = np.asarray(plasma.truncated_bins(fitted, records, fires, calibration, conditions.temp))
-    keep = (two_band.freq >= BAND_LOW - 1.0) & (two_band.freq <= BAND_HIGH + 1.0)
-    truncated = truncated[keep] if truncated.size == keep.size else truncated
-    if truncated.shape != freq.shape:
-        raise channel.ChannelError(f"{name}: truncation flags cover {truncated.size} bins, the band {freq.size}")
+    if truncated.shape != two_band.freq.shape:
+        raise channel.ChannelError(f"{name}: truncation flags cover {truncated.size} bins, the divide {two_band.freq.size}")
+    truncated = truncated[(two_band.freq >= BAND_LOW - 1.0) & (two_band.freq <= BAND_HIGH + 1.0)]
     clear = ~truncated
     worst = int(np.argmax(np.abs(errors)))
     worst_phase = int(np.argmax(np.abs(phases)))
@@ -414,11 +413,7 @@ def family_entry(calibration, conditions, name, run):
                 "resonance_in_band": bool(fitted.resonance_in_band), "collision_resolved": bool(fitted.collision_resolved),
                 "misfit": fitted.misfit},
     }
-    entry["fit"]["c0_pct"] = 100.0 * (fitted.c0 / antenna.c0 - 1.0)
-    if not antenna.bare:
-        wp = 2 * np.pi * antenna.plasma_hz
-        entry["fit"]["plasma_pct"] = 100.0 * (fitted.plasma_hz / antenna.plasma_hz - 1.0)
-        entry["fit"]["collision_pct"] = 100.0 * (fitted.collision_rate / (antenna.collision_ratio * wp) - 1.0)
+    entry["fit"] |= {f"{name}_pct": value for name, value in fitted.percent_errors(antenna).items()}
     return entry
 
 

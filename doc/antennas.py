@@ -7,6 +7,8 @@ import math
 import pathlib
 import sys
 
+import sweep
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 HEADERS = ["Antenna", "C0, plasma, collision", "Worst |Z|", "Worst phase", "Flagged bins", "Plasma fit",
            "Collision fit", "Wide V0", "Wide excursion"]
@@ -17,7 +19,7 @@ def say(text):
 
 
 def family_record(folder):
-    """The family.json of one corner's run, and the commit it ran on."""
+    """The family.json of one corner's run (build/antennas/CORNER), and the commit it ran on."""
     found = sorted(folder.glob("run/**/family.json"))
     if len(found) != 1:
         raise SystemExit(f"antennas: {folder} holds {len(found)} family records, expected 1")
@@ -63,14 +65,6 @@ def row(name, entry):
             excursion + limit_mark(entry["wide_excursion_mv"], 300, True)]
 
 
-def grid(rows):
-    widths = [max(len(str(line[index])) for line in [HEADERS, *rows]) for index in range(len(HEADERS))]
-    rule = " ".join("=" * width for width in widths)
-    text = [rule, " ".join(head.ljust(width) for head, width in zip(HEADERS, widths)), rule]
-    text += [" ".join(str(value).ljust(width) for value, width in zip(line, widths)) for line in rows]
-    return "\n".join([*text, rule])
-
-
 def corner_section(corner, record, state):
     lines = [corner, "-" * len(corner), ""]
     lines.append(f"``make antennas CORNER={corner}`` on {state}, at {record['vdd']:g} V and {record['temp']:g} C, "
@@ -79,7 +73,7 @@ def corner_section(corner, record, state):
     if record["failed"]:
         lines.append("")
         lines.append("These antennas failed to run: " + "; ".join(f"{name} ({text})" for name, text in record["failed"].items()) + ".")
-    lines += ["", grid([row(name, entry) for name, entry in record["antennas"].items()]), ""]
+    lines += ["", sweep.grid(HEADERS, [row(name, entry) for name, entry in record["antennas"].items()]), ""]
     return lines
 
 

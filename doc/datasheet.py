@@ -29,6 +29,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 import channel_decks as channel  # noqa: E402
+import antennas  # noqa: E402
 import sweep  # noqa: E402
 from saimp import measure, trim  # noqa: E402
 
@@ -608,12 +609,11 @@ def family_summary():
     """The family of antennas at each corner, from the records that make antennas leaves."""
     rows, runs = [], []
     for corner in CORNERS:
-        found = sorted((ROOT / "build/antennas" / corner).glob("run/**/family.json"))
-        if len(found) != 1:
+        folder = ROOT / "build/antennas" / corner
+        if not folder.exists():
             rows.append([corner, "not run", "", "", "", "", ""])
             continue
-        record = json.loads(found[0].read_text())
-        state = (ROOT / "build/antennas" / corner / "state.txt").read_text().strip()
+        record, state = antennas.family_record(folder)
         runs.append(f"make antennas CORNER={corner} on {state}")
         entries = record["antennas"].values()
         band = [entry for entry in entries if entry["band_judged"]]

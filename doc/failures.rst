@@ -428,3 +428,24 @@ Per-bin |Z| at sharp resonances (kept as the method's limit)
    pass A from pass B as windowed and recovers those antennas, and the divide flags the bins whose
    truncation, predicted from the fitted antenna, exceeds 0.5%. The per-bin rows judge only antennas
    whose ring dies inside the record.
+
+Opposed records refused at ss_cold
+   The guard that refuses records which are not opposed required their sum to stay within 0.2 of
+   their difference (rms over each window). At ss_cold the 2, 3 and 5 MHz plasmas of the family failed
+   it with 0.29, 0.40 and 0.21 (``make antennas CORNER=ss_cold`` on commit 6296929): in pass A the
+   sum is a slow, rectified response of about 3 mV in the first 4 us, which half the difference
+   removes as it should. The guard now admits a sum of up to half the difference, so a pair of 50
+   and -20 mV is no longer refused; that test case stands as a listed miss, and a pair of 50 and
+   -10 mV is refused.
+
+CI's time with every pulse read twice
+   With both pulses of every played-back plasma read in both polarities and the wide pulse drawn at
+   1 ns points, ``make test`` took 93.4 core-minutes (clean-clone CI run of commit b3b1922), close
+   to the 100 allowed. Every PWL point is a breakpoint, so the wide pulse at 1 ns points made each
+   wide acquisition three times as long as a narrow one. Points 5 ns apart read the wide band within
+   0.004% and 0.011 deg of 1 ns points (a 2 MHz plasma at tt, runs on a copy of that run's tt folder),
+   the corner runs now read the wide pulse in one polarity for their plasmas, whose resonances lie in
+   the narrow band, and the wide acquisition of the specification's antenna is played back at the
+   co-simulated run's step. Playing the linearity bench back as well was tried in that run, and it
+   moved the amplitude row at ff_hot from +0.13% to +0.30%, so that bench stays co-simulated. The
+   clean-clone CI run of commit 501902b took 75.4 core-minutes.

@@ -463,11 +463,10 @@ def read_point(model, binary, params, trimmed, antenna, folder, fit=False):
                         use_wide=not two_band.clipped)
     flags = [text for flag, text in ((fitted.resonance_in_band, "no resonance in the band"),
                                      (fitted.collision_resolved, "collision rate not resolved")) if not flag]
+    errors = fitted.percent_errors(antenna)
     figures = {"fit_flags": "; ".join(flags)}
     if not antenna.bare:
-        wp = 2 * np.pi * antenna.plasma_hz
-        figures["plasma_fit_pct"] = 100.0 * (fitted.plasma_hz / antenna.plasma_hz - 1.0)
-        figures["collision_fit_pct"] = 100.0 * (fitted.collision_rate / (antenna.collision_ratio * wp) - 1.0)
+        figures |= {"plasma_fit_pct": errors["plasma"], "collision_fit_pct": errors["collision"]}
     return freqs, z, two_band.clipped, figures
 
 

@@ -90,6 +90,15 @@ class PlasmaFit:
                 errors["collision_ratio"] = self.collision_ratio / antenna.collision_ratio - 1.0
         return errors
 
+    def percent_errors(self, antenna):
+        """C0, plasma frequency and collision rate against ANTENNA's, in percent (the last two for a plasma only)."""
+        errors = {"c0": 100.0 * (self.c0 / antenna.c0 - 1.0)}
+        if not antenna.bare:
+            errors["plasma"] = 100.0 * (self.plasma_hz / antenna.plasma_hz - 1.0)
+            rate = antenna.collision_ratio * 2 * math.pi * antenna.plasma_hz
+            errors["collision"] = 100.0 * (self.collision_rate / rate - 1.0) if rate > 0 else math.nan
+        return errors
+
     def agrees_with(self, antenna):
         """C0 within 1%, and for a plasma its frequency within 0.5% and its collision ratio within 5%."""
         targets = {"c0": C0_TARGET, "plasma_hz": PLASMA_TARGET, "collision_ratio": COLLISION_TARGET}

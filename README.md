@@ -307,12 +307,13 @@ BUSY has fallen, because a START that rises while BUSY is high is ignored.
 The wide pulse's V0 is the host's setting, and you take it from the narrow records of the same
 measurement (`acquisition.wide_v0_from_narrow`). Below the antenna's resonance Vout - Vant grows
 as Rf/R, and R falls with the plasma's density and with its collision rate, so a V0 that suited
-the previous antenna can put VOUT 400 mV from its bias when the antenna changes. Both pulses are
+the previous antenna can put VOUT about 400 mV from its bias when the antenna changes (channel runs
+of a 2 MHz plasma after a bare capacitor, driver and bias extracted, the rest schematic). Both pulses are
 Gaussian derivatives, so the wide pass's record is the narrow one through a Gaussian of sigma
 sqrt(tau_w^2 - tau_n^2), scaled by (tau_w/tau_n)^2 and delayed by the centres' difference. That
 conversion is causal within its delay, so the 20 us narrow records predict the wide ones exactly
 but for their last microsecond. OUT is about 0.9 (Vout - Vant) in pass A and 0.9 (Vant - VCM) in
-pass B, so the predicted records give VOUT, ANT and the subtractor's output as well. The host
+pass B (subtractor 0.99 and buffer 0.93 in the model's fit at tt, `model/params_tt.txt`), so the predicted records give VOUT, ANT and the subtractor's output as well. The host
 sets V0 to the largest value, at most 50 mV, for which no node is predicted past 250 mV from its
 bias and OUT stays within 80% of the subtractor's linear range on either side.
 
@@ -354,7 +355,9 @@ outlasts the record and the divided |Z| at the resonance is wrong by tens of per
 perfect channel. Read such an antenna from the fit.
 
 The readout's even-order distortion moves the fitted collision rate of a sharp resonance by tens of
-percent at a 50 mV pulse, so for the plasma fit the host reads each pair twice, the second time with
+percent at a 50 mV pulse (-23.6% for the family's 3 MHz plasma at Q of 50 at tt, and +0.78% with
+opposed pulses, in `make antennas` on commits 2784331 and 501902b, driver and bias extracted, the
+rest schematic), so for the plasma fit the host reads each pair twice, the second time with
 the pulse inverted (the generator's polarity, with the controller unchanged), and `polarity.opposed`
 takes half the difference of the two. A measurement is then four STARTs:
 
@@ -366,7 +369,8 @@ takes half the difference of the two. A measurement is then four STARTs:
 | 4 | high | wide, -V0 | |
 
 A very dense plasma or a large capacitor draws so much current that the 50 mV narrow pulse itself
-drives VOUT or OUT out of range (530 mV from bias with a 30 MHz plasma at tt), so where the first
+drives VOUT or OUT out of range (531 mV from bias with a 30 MHz plasma at tt in `make antennas` on
+commit 2784331, before the repeat was added, driver and bias extracted, the rest schematic), so where the first
 narrow records predict a node past 250 mV or OUT outside the subtractor's range, the host repeats
 the narrow acquisition at the lower V0 that they give, at most twice. The channel bench's
 `two_band_acquisition` runs this sequence.
