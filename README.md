@@ -142,7 +142,11 @@ commit b3b1922 before it, in which the wide pulse was drawn at 1 ns points, ever
 both pulses with both polarities and the linearity bench was played back, took 898 s and 93.4
 core-minutes, and the clean-clone run of commit 46d03ea, before this acquisition, 922 s and 90.2. The clean-clone
 run of commit dccf5b7, which changed only documents, the report scripts and the pending list, was
-green in 896 s and 80.8 core-minutes (its figures were not compared with those above).
+green in 896 s and 80.8 core-minutes (its figures were not compared with those above). The
+clean-clone run of commit e148ed1 (the fit's errors taken from the fit itself, the report code
+shared; `git clone -q . ../ci-clone` and `HOME=$(mktemp -d) CI=true bash .ci/run` beside ../shared)
+was green in 808 s and 70.4 core-minutes, and its values.csv equals that of 501902b within 3 parts
+in a million.
 The CPU time moves with how busy the machine is (81.6 to 98.9 core-minutes over three runs of the
 same circuits earlier). The table gives each bench's share, written by `python3 doc/ci_time.py
 build/signoff --total 75.4` from that run's folders. The `channel` and `model` benches record their
