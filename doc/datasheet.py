@@ -746,8 +746,15 @@ saimp datasheet
            "their ratio, less the open admittance stored at production trim.")}
 
 {paragraph("After the trim at 27 C and 1.8 V the |Z| error at 1 MHz stays within 1.5% at the typical corner "
-           "and within 3% over 1.62 to 1.98 V and -40 to 125 C. A controller (saimp_ctrl) holds the trim "
-           "code and sequences the two passes.")}
+           "and within 3% over 1.62 to 1.98 V and -40 to 125 C at the tt, ss and ff process corners. With "
+           "slow NMOS and fast PMOS (sf) at -40 C and 1.62 V, the 50 mV narrow pulse reads |Z| at 1 MHz "
+           "outside 3%, and the loaded driver's UGF is below 50 MHz; that case comes from a run outside the "
+           "project's benches, and no run of the project covers a skewed process corner. These |Z| figures "
+           "come from transient runs in which the devices are noiseless. Device noise makes the 1 MHz bin of "
+           "one acquisition far less accurate than those figures, because the narrow pulse carries little "
+           "energy there, so one acquisition does not hold |Z| at 1 MHz within 1.5%. Average the records of many "
+           "acquisitions before the divide; the random error falls as the square root of their number. A "
+           "controller (saimp_ctrl) holds the trim code and sequences the two passes.")}
 
 Pins
 ----
@@ -806,6 +813,10 @@ Performance
            f"{joined(extracted) if extracted else 'no cell'} came from their extracted layouts (capacitance "
            "only) and every other block from its schematic with estimated wire loads. Layout means the drawn "
            "core's bounding box, and model means the real-number model.")}
+
+{paragraph("Every figure of a bench that holds the whole front end, and of the model, is with 2 pF of pad "
+           "capacitance at ANT in addition to the chip's own; the switches bench drives the select and the "
+           "feedback switches alone. The noise row gives the worse of pass A and pass B.")}
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~

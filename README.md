@@ -39,9 +39,18 @@ acquisition does (see Acquisition). The model rows set the
 real-number model against those transistors, and the controller's rows come from its RTL, its
 routed netlist and the flow.
 
+Every figure below is with 2 pF of pad capacitance at ANT in addition to the chip's own (the
+`CPAD` of every bench that holds the whole front end, and the model's `c_pad_f`), except those of
+the switches bench and of the drawn core's blocks alone, which have no ANT pad. The |Z| error at
+1 MHz holds within 3% at the tt, ss and ff process corners (and at the crossings of ss and ff with
+the opposite passives, `doc/crossings.rst`). With slow NMOS and fast PMOS (sf) at -40 C and 1.62 V,
+the 50 mV narrow pulse reads |Z| at 1 MHz outside 3%, and the loaded driver's UGF is below 50 MHz;
+that case comes from a run outside the project's benches, and no run of the project covers a
+skewed process corner.
+
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| \|Z\| error at 1 MHz after trim | -0.08% | 0.13% | 0.21% | 1.5% at tt, 3% at every corner |
+| \|Z\| error at 1 MHz after trim | -0.08% | 0.13% | 0.21% | 1.5% at tt, 3% at tt, ss_cold and ff_hot |
 | \|Z\| error at 1 MHz, mean and 3 sigma over 10 mismatch samples (tt, trimmed at 27 C), worst of -40 C and 125 C | -0.39% | | | 3% |
 | Phase error of Z at 1 MHz after trim | -0.23 deg | 0.51 deg | 0.06 deg | 3 deg (project) |
 | \|Z\| error at 10 MHz after trim | -0.14% | -0.27% | -0.29% | 3% (stretch) |
@@ -64,7 +73,7 @@ routed netlist and the flow.
 | Supply power | 3.31 mW | 1.88 mW | 6.15 mW | at most 7 mW at tt |
 | Largest excursion from bias during the narrow pulse | 114 mV | 113 mV | 116 mV | at most 300 mV |
 | Driver output offset, mean - 3 sigma and mean + 3 sigma over 10 samples | -3.5 mV, 5.2 mV | | | reported |
-| Input-referred noise at 1 MHz (estimate from .noise) | 53 nV/rtHz | 50 nV/rtHz | 60 nV/rtHz | 20 nV/rtHz (stretch, missed) |
+| Input-referred noise at 1 MHz (estimate from .noise), worse of pass A and pass B | 53 nV/rtHz | 50 nV/rtHz | 60 nV/rtHz | 20 nV/rtHz (stretch, missed) |
 | Stored trim code | 15 | 4 | 28 | 3 to 28 |
 | Drawn area, driver and bias | 6287 um2, 1184 um2 | | | reported |
 | Model \|Z\| at 1 MHz against the transistors (code 16, each with its own open read) | 0.26% | 0.71% | -0.12% | 1% (goal 0.3%) |
@@ -292,11 +301,15 @@ clock edge after RST_N rises.
 | Baseline | a straight line fitted to the 8 us before FIRE |
 | Tolerance of the start | +-20 ns (moves \|Z\| at 1 MHz by at most 0.017% in the `channel` bench at the three corners) |
 
-For each pass the baseline is removed from the record, and the two records are divided in
-frequency (`saimp/measure.py`). The channel bench takes the antenna's C0, plasma frequency and
-collision rate as options (`benches/channel.py --help`) or from `make sim`, with the
-specification's antenna as the default, and judges |Z| against the antenna model of those values.
-A plasma frequency of 0 is a bare C0.
+For each pass the baseline is removed from the record, and the two records are divided in frequency
+(`saimp/measure.py`). Every |Z| figure of this project comes from transient runs in which the
+devices are noiseless. Device noise makes the 1 MHz bin of one acquisition far less accurate than
+those figures, because the narrow pulse carries little energy there, so one acquisition does not
+hold |Z| at 1 MHz within 1.5%. Average the records of many acquisitions before the divide; the
+random error falls as the square root of their number. The channel bench takes the antenna's C0,
+plasma frequency and collision rate as options (`benches/channel.py --help`) or from `make sim`,
+with the specification's antenna as the default, and judges |Z| against the antenna model of those
+values. A plasma frequency of 0 is a bare C0.
 
 ### The band from 100 kHz to 20 MHz
 
