@@ -156,6 +156,13 @@ clean-clone run of commit e148ed1 (the fit's errors taken from the fit itself, t
 shared; `git clone -q . ../ci-clone` and `HOME=$(mktemp -d) CI=true bash .ci/run` beside ../shared)
 was green in 808 s and 70.4 core-minutes, and its values.csv equals that of 501902b within 3 parts
 in a million.
+The clean-clone run of commit 87d9145, which changed only the README, the datasheet and its
+generator, was green on a new machine of the same kind in 1400 s and 122.7 core-minutes, over the
+100 core-minutes that `make test` is kept within; every bench took about 1.6 times its CPU time of
+the 501902b run (the channel 77.4 core-minutes against 46.2), and one mismatch sample's acquisition
+deck, run again alone afterwards, took 50 s against 34 s inside that run; no circuit or bench
+changed, so the time moved with the machine's speed. Its |Z| error at 1 MHz, band worst, noise
+and trim code equal the table above as rounded there.
 The CPU time moves with how busy the machine is (81.6 to 98.9 core-minutes over three runs of the
 same circuits earlier). The table gives each bench's share, written by `python3 doc/ci_time.py
 build/signoff --total 75.4` from that run's folders. The `channel` and `model` benches record their
