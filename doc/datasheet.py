@@ -814,9 +814,10 @@ Performance
            "only) and every other block from its schematic with estimated wire loads. Layout means the drawn "
            "core's bounding box, and model means the real-number model.")}
 
-{paragraph("Every figure of a bench that holds the whole front end, and of the model, is with 2 pF of pad "
-           "capacitance at ANT in addition to the chip's own; the switches bench drives the select and the "
-           "feedback switches alone. The noise row gives the worse of pass A and pass B.")}
+{paragraph("Every figure of a bench that holds the whole front end, and of the model, is with "
+           f"{channel.PAD_CAP * 1e12:g} pF of pad capacitance at ANT in addition to the chip's own; the "
+           "switches bench drives the select and the feedback switches alone. The noise row gives the worse "
+           "of pass A and pass B.")}
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
